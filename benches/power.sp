@@ -1,0 +1,90 @@
+power: coil power, efficiency and supply power at full code
+.include benches/harness.inc
+.param code=31
+
+.control
+set num_threads=1
+save i(vcoil) i(vbrd) i(vsvdd) i(vsvddd) v(brd) v(outp) v(outn) v(vddp) v(vssp) v(vdddp) i(vdnp) i(vdpp) i(vdnn) i(vdpn)
+save v(xcore.xarray.x0.swa) v(xcore.xarray.x0.swb) v(xcore.xarray.x30.swa) v(xcore.xarray.x30.swb)
+tran 1p 10.1n 0 10p
+
+* switch-node edges in the last period, cell 0 leg A
+let vd = v(brd)[0]
+let lo = 0.2*vd
+let hi = 0.8*vd
+set lo = "$&lo"
+set hi = "$&hi"
+meas tran sw_rise_ps trig v(xcore.xarray.x0.swa) val=$lo rise=9 targ v(xcore.xarray.x0.swa) val=$hi rise=9
+meas tran sw_fall_ps trig v(xcore.xarray.x0.swa) val=$hi fall=9 targ v(xcore.xarray.x0.swa) val=$lo fall=9
+let sw_rise_ps = sw_rise_ps*1e12
+set sw_rise_ps = "$&sw_rise_ps"
+let mid = 0.5*vd
+set mid = "$&mid"
+meas tran first_edge trig at=0 targ v(xcore.xarray.x0.swa) val=$mid rise=1
+let first_edge_ps = first_edge*1e12
+set first_edge_ps = "$&first_edge_ps"
+let sw_fall_ps = sw_fall_ps*1e12
+set sw_fall_ps = "$&sw_fall_ps"
+
+linearize
+let vd = v(brd)[0]
+let n = 1010
+let w = 2*pi*990e6
+let ph = w*time
+let last = length(time) - 1
+let a1 = last - n
+let a0 = a1 - n
+let b1 = last - 1
+let b0 = a1 - 1
+
+* fundamental of the coil current in each of the last two periods
+let ic = i(vcoil)
+let c_prev = 2*mean(ic[a0,b0]*cos(ph[a0,b0]))
+let s_prev = 2*mean(ic[a0,b0]*sin(ph[a0,b0]))
+let c_last = 2*mean(ic[a1,b1]*cos(ph[a1,b1]))
+let s_last = 2*mean(ic[a1,b1]*sin(ph[a1,b1]))
+let p_prev = (c_prev^2 + s_prev^2)/2*1.77
+let p_last = (c_last^2 + s_last^2)/2*1.77
+let coil_dbm = 10*log10(p_last/1e-3)
+let settle_db = abs(coil_dbm - 10*log10(p_prev/1e-3))
+
+* supply power from the board rail (bridge, drivers, clock generator, bias)
+let supply_mw = -mean(v(brd)[a1,b1]*i(vbrd)[a1,b1])*1e3
+let efficiency_pct = p_last*1e3/supply_mw*100
+let bridge_mw = mean(v(brd)[a1,b1]*i(vsvdd)[a1,b1])*1e3
+let driver_mw = mean(v(brd)[a1,b1]*i(vsvddd)[a1,b1])*1e3
+
+* pads, slices and switch terminals over the last period
+let pad_max_v = max(vecmax(v(outp)[a1,b1]), vecmax(v(outn)[a1,b1]))
+let pad_min_v = min(vecmin(v(outp)[a1,b1]), vecmin(v(outn)[a1,b1]))
+let slice0 = v(xcore.xarray.x0.swa)[a1,b1] - v(outp)[a1,b1]
+let slice30 = v(xcore.xarray.x30.swb)[a1,b1] - v(outn)[a1,b1]
+let slice_max_v = max(vecmax(abs(slice0)), vecmax(abs(slice30)))
+let vds_n = vecmax(v(xcore.xarray.x0.swa)[a1,b1] - v(vssp)[a1,b1])
+let vds_p = vecmax(v(vddp)[a1,b1] - v(xcore.xarray.x0.swa)[a1,b1])
+let vds_max_v = max(vds_n, vds_p)
+
+* supply excursion after the first period, pad diode current in the last period
+let f1 = n
+let vdd_dev = vecmax(abs(v(vddp)[f1,last] - v(vssp)[f1,last] - vd))
+let vddd_dev = vecmax(abs(v(vdddp)[f1,last] - v(vssp)[f1,last] - vd))
+let supply_excursion_mv = max(vdd_dev, vddd_dev)*1e3
+let diode_ma = max(max(vecmax(abs(i(vdnp)[a1,b1])), vecmax(abs(i(vdpp)[a1,b1]))), max(vecmax(abs(i(vdnn)[a1,b1])), vecmax(abs(i(vdpn)[a1,b1]))))*1e3
+
+echo "coil_dbm = $&coil_dbm"
+echo "settle_db = $&settle_db"
+echo "supply_mw = $&supply_mw"
+echo "efficiency_pct = $&efficiency_pct"
+echo "bridge_mw = $&bridge_mw"
+echo "driver_mw = $&driver_mw"
+echo "pad_max_v = $&pad_max_v"
+echo "pad_min_v = $&pad_min_v"
+echo "slice_max_v = $&slice_max_v"
+echo "vds_max_v = $&vds_max_v"
+echo "sw_rise_ps = $sw_rise_ps"
+echo "sw_fall_ps = $sw_fall_ps"
+echo "supply_excursion_mv = $&supply_excursion_mv"
+echo "diode_ma = $&diode_ma"
+echo "first_edge_ps = $first_edge_ps"
+.endc
+.end

@@ -1,0 +1,140 @@
+pa_clkgen: the two-phase clock generator
+========================================
+
+pa_clkgen turns the 990 MHz clock (period 1010 ps) into the four phase lines
+of the cell array: PHA and PHB, two phases that are never high together, and
+their complements PHAB and PHBB. PHA high drives leg A of the bridge high and
+leg B low, and PHB does the opposite. The block is 44 transistors
+(nfet_01v8 and pfet_01v8) with no other devices.
+
+======  =========  ==================================================
+Port    Direction  Use
+======  =========  ==================================================
+CLK     in         clock from a kit clkbuf_4 placed at the pin
+PHA     out        phase A line, high while leg A is high
+PHAB    out        complement of PHA
+PHB     out        phase B line, high while leg B is high
+PHBB    out        complement of PHB
+VDDD    supply     1.8 V driver supply, also the pfet bulk
+VSS     supply     ground, also the nfet bulk
+======  =========  ==================================================
+
+Split
+-----
+
+CLK is split into a true half, through an always-on pass gate, and a
+complement half, through an inverter. Each half then goes through two
+identical inverters into one input of the NAND pair. The NAND pair only
+listens to falling inputs: when a clock input falls, that NAND output rises,
+which ends its phase and, one NAND delay later, starts the other. So PHA's
+high time starts on the rising clock through the inverter and ends on the
+falling clock through the pass gate, and PHB's the other way round. The
+difference of the two high times is twice the difference of the two trigger
+delays, plus the clock's own high time minus its low time. As an example, a
+pass gate that is 5 ps slower than the inverter makes PHA 10 ps longer than
+PHB, which is 1% of the period.
+
+Both halves are arranged to hand a falling edge to the same buffer (the pass
+gate passes the falling clock, the inverter falls on the rising clock). The
+buffers then see the same kind of edge, driven by an nfet in both halves, and
+the skew stays flat over the corners. When the pass gate drove the NAND input
+directly, the NAND's pfet answered the slow pass-gate edge much later than
+the sharp inverter edge, and the best sizing we found still left 18 ps of skew
+between ss and ff.
+
+The split is trimmed together with the kit clock buffer that drives CLK. At
+this load the buffer's output is high 7 to 12 ps longer than it is low, and
+the split cancels that. Note that the block is therefore not balanced against
+an ideal clock: with an ideal 50% clock of 60 ps edges it gives about -25 ps.
+The trim is also sensitive to the load on CLK, about -0.9 ps of skew per fF at
+tt and up to -1.5 ps per fF at ss, because the buffer's duty moves with its load.
+The clock buffer must sit at the CLK pin, and any wire between them must be
+included in the bench before the split is trimmed again.
+
+NAND pair and non-overlap
+-------------------------
+
+Two NAND2 gates are cross-coupled, each taking one clock half and the other
+gate's output. The clock input is at the bottom of each nfet stack, so the
+other phase's edge, which arrives last, switches the top device. The
+non-overlap is about one NAND fall delay plus the small difference between
+the rising and falling paths of the drivers, which is 40 ps at tt, 59 ps at
+ss and 25 ps at ff, measured at the block's pins. The cells' own drivers add
+more dead time after that.
+
+Complements
+-----------
+
+Each NAND output is split once more: an inverter feeds the PHA driver and a
+pass gate feeds the PHAB driver, so that PHAB is the complement of PHA with
+the same number of stages behind it. The two paths carry opposite edges, so
+their match moves somewhat with the corner. The output split is sized so that
+PHAB always rises a few ps before PHA falls and falls a few ps after PHA rises:
+
+======  ==========================  ==========================
+Corner  PHAB rise minus PHA fall    PHAB fall minus PHA rise
+======  ==========================  ==========================
+tt      -6.2 ps                     +4.7 ps
+ss      -4.3 ps                     +9.1 ps
+ff      -6.4 ps                     +1.3 ps
+======  ==========================  ==========================
+
+PHB and PHBB are built and aligned the same way.
+
+Drivers and phase lines
+-----------------------
+
+Each phase line carries about 500 fF: 31 NAND2 inputs of about 7 fF and 280 fF
+of met3. The last two stages of each driver taper by about 4, and every line
+has its own driver:
+
+=============  ======================  ======================
+Stage          nfet                    pfet
+=============  ======================  ======================
+first          W = 8 um, nf = 2        W = 14.5 um, nf = 4
+last (line)    W = 30 um, nf = 6       W = 70 um, nf = 14
+=============  ======================  ======================
+
+All devices have L = 0.15 um. The block feeds each line at its middle (cell
+16 of 31), and the array must be wired the same way. The 20 to 80% rise time
+at the far cell is then 56 ps at tt. Fed from one end, it would be 65 ps.
+
+Measured figures
+----------------
+
+The figures below come from the schematic with the block's bench, which
+drives CLK from a kit clkbuf_4 and loads each line with 31 RC segments and
+NAND2 gates. Each corner was run as::
+
+    signoff sim signoff/libwptdrive.toml clkgen --corner tt
+
+with ``--corner ss`` and ``--corner ff`` for the other two.
+
+==================  ========  ========  ========
+Figure              tt        ss        ff
+==================  ========  ========  ========
+duty_skew_ps        -0.65     0.53      0.41
+nonoverlap_ab_ps    39.5      59.2      24.9
+nonoverlap_ba_ps    39.3      59.0      24.6
+compl_skew_ps       6.2       9.2       6.5
+delay_ps            389       542       279
+clkgen_mw           9.75      7.89      11.75
+edge_ps             56.5      72.5      45.1
+==================  ========  ========  ========
+
+Mismatch was run once at tt with ``--samples 16``. duty_skew_ps then ranges
+from -35.2 to +31.9 ps (sigma 18.2 ps), while the other figures hardly move.
+Almost all of this comes from the kit clock buffer, whose small devices change
+its own duty from sample to sample. With an ideal clock in its place, the
+same 16 samples spread the block's skew by a sigma of only 2.3 ps. A skew of
+20 ps already gives about -24 dBc of second harmonic at the bridge, so the
+clock buffer will need larger devices or a duty-cycle correction before the
+second-harmonic row can hold over mismatch.
+
+Power
+-----
+
+The block takes 9.75 mW at tt, including the charging of the four lines. The
+lines alone take about 6.4 mW (4 x 0.5 pF x 1.8 V squared x 0.99 GHz), so the
+6 mW target for the block cannot be met with this line load. The rest is the
+taper and the short-circuit current of the drivers.

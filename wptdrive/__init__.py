@@ -1,0 +1,1 @@
+"""Measurement and trim helpers for the libwptdrive power amplifier."""
