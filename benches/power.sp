@@ -6,7 +6,7 @@ power: coil power, efficiency and supply power at full code
 set num_threads=1
 save i(vcoil) i(vbrd) i(vsvdd) i(vsvddd) v(brd) v(outp) v(outn) v(vddp) v(vssp) v(vdddp) i(vdnp) i(vdpp) i(vdnn) i(vdpn)
 save v(xcore.xarray.x0.swa) v(xcore.xarray.x0.swb) v(xcore.xarray.x30.swa) v(xcore.xarray.x30.swb)
-tran 1p 10.1n 0 10p
+tran 1p 16.16n 0 10p
 
 * switch-node edges in the last period, cell 0 leg A
 let vd = v(brd)[0]
@@ -14,8 +14,8 @@ let lo = 0.2*vd
 let hi = 0.8*vd
 set lo = "$&lo"
 set hi = "$&hi"
-meas tran sw_rise_ps trig v(xcore.xarray.x0.swa) val=$lo rise=9 targ v(xcore.xarray.x0.swa) val=$hi rise=9
-meas tran sw_fall_ps trig v(xcore.xarray.x0.swa) val=$hi fall=9 targ v(xcore.xarray.x0.swa) val=$lo fall=9
+meas tran sw_rise_ps trig v(xcore.xarray.x0.swa) val=$lo rise=15 targ v(xcore.xarray.x0.swa) val=$hi rise=15
+meas tran sw_fall_ps trig v(xcore.xarray.x0.swa) val=$hi fall=15 targ v(xcore.xarray.x0.swa) val=$lo fall=15
 let sw_rise_ps = sw_rise_ps*1e12
 set sw_rise_ps = "$&sw_rise_ps"
 let mid = 0.5*vd

@@ -7,7 +7,7 @@ set num_threads=1
 alterparam step=0
 reset
 save i(vcoil)
-tran 1p 10.1n 0 10p
+tran 1p 16.16n 0 10p
 linearize
 let n = 1010
 let ph = 2*pi*990e6*time
@@ -29,7 +29,7 @@ set settle_low = "$&settle_low"
 alterparam step=1
 reset
 save i(vcoil)
-tran 1p 10.1n 0 10p
+tran 1p 16.16n 0 10p
 linearize
 let n = 1010
 let ph = 2*pi*990e6*time

@@ -48,8 +48,16 @@ time and source resistance of each corner. The deck knows its corner only by
 vdd. The amplitude scales with the code and the corner's vdd, and with the
 source resistance Rs(n) of the code.
 
-With this start the coil power of the tt power bench is within 0.01 dB of its
-final value from the third period on, and every power bench prints
+Below full code the switch nodes slew with less load current, so the first
+edge comes later (801 ps at code 10 against 752 ps at code 31, tt). The
+generator fits each state as a quadratic in that delay, and the deck moves
+the delay by 2.33 ps for each disabled cell.
+
+The start is not exact, because the bridge is not the ideal square-wave source
+of the model. At tt the coil power of the first periods lies within 0.4 dB of
+its final value at full code and within 0.5 dB at code 10, and the error
+decays with the 6 ns coil mode. Every power bench therefore runs 16 periods
+and prints
 ``settle_db``, the change between its last two periods, which the own rows
 hold to 0.01 dB. A start at a zero of the coil current, as first planned,
 cannot set the Ca voltage, because the operating point shorts the coil
@@ -61,12 +69,12 @@ Run lengths
 =========  ===========  =============================================
 Bench      Periods      Figures
 =========  ===========  =============================================
-power      10           coil_dbm, efficiency_pct, supply_mw, settle_db,
+power      16           coil_dbm, efficiency_pct, supply_mw, settle_db,
                         bridge_mw, driver_mw, pads, slices, VDS, edges,
                         supply excursion, diode current
 off        5            coil_dbm at code 0
-steps      2 x 10       step_db from code-1 to code, settle_db
+steps      2 x 16       step_db from code-1 to code, settle_db
 harmonic   2 x 6        h2_dbc, the worse of 49.5% and 50.5% CLK duty
-trim       3 x 10       trimmed_dbm (command, wptdrive/trim.py)
+trim       3 x 16       trimmed_dbm (command, wptdrive/trim.py)
 clkgen     8            duty_skew_ps and the block's timing
 =========  ===========  =============================================
