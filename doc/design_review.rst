@@ -138,6 +138,11 @@ benches instead start from an operating point that holds every reactive
 state of the output network at its steady value, with two start sources that
 are zero after 1 ps (doc/benches.rst).
 
+The plan budgets 0.5% of duty error to the clock at the pin, but the kit
+clkbuf_4 that models the host's buffer spreads by about +-35 ps (3.5%) under
+mismatch on its own. The harmonic bench therefore fails second_harmonic in 13
+of 16 samples (doc/failures), and the row stands in signoff/pending.
+
 The plan's settling test (0.01 dB between the last two periods) can pass at a
 turning point of the slow envelope. The coil mode rings at 946 MHz against
 the 990 MHz drive, so a start error beats with a 23 ns period while it decays
