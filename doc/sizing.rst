@@ -57,12 +57,13 @@ As built
 Each cell has 75 um of nfet (15 fingers of 5 um) and 190 um of pfet
 (38 fingers of 5 um) per leg, so the array has 2325 um and 5890 um per leg and
 Ron,n + Ron,p = 1.07 ohm at tt. A first cut with 60 um and 150 um per cell
-gave 19.97 dBm at tt after 16 periods (schematic), short of the 20 dBm of
-function_typical, so the switches were widened by 25% (doc/failures).
+gave 19.97 dBm at tt after 16 periods (schematic, with only 30 cells enabled
+by a bench slip), short of the 20 dBm of function_typical, so the switches
+were widened by 25% (doc/failures).
 
 The drivers are the largest loss. At tt and full code the power bench
-measures about 128 mW from VDDD (drivers and clock generator) against 117 mW
-from VDD (bridge), where equation 8 with the factor 1.5 predicts 72 mW. The
+measures 125 mW from VDDD (drivers and clock generator) against 143 mW from
+VDD (bridge), where equation 8 with the factor 1.5 predicts 72 mW. The
 final driver stages have a fanout of only 5 into the switch gates, because
 they must turn a switch off in under 30 ps, and they draw crowbar current
 while their input slews.
