@@ -1,58 +1,44 @@
-steps: coil power rise from code-1 to code
+steps: coil power rise from code-1 to code, one more cell enabled partway through the run
 .include benches/harness.inc
 .param code=31
 
+* The run starts steady at code-1 and enables cell code-1 a quarter period after the
+* eighth period ends, while CLK is high. The rise is the coil power of the last period
+* against that of the last period before the enable.
 .control
 set num_threads=1
 alterparam step=0
+alterparam late=1
+alterparam tlate=8.33n
 reset
 save i(vcoil)
-tran 1p 16.16n 0 10p
+tran 1p 24.24n 0 10p
 linearize
 let n = 1010
 let ph = 2*pi*990e6*time
-let last = length(time) - 1
-let a1 = last - n
-let a0 = a1 - n
-let b1 = last - 1
-let b0 = a1 - 1
 let ic = i(vcoil)
-let cp = 2*mean(ic[a0,b0]*cos(ph[a0,b0]))
-let sp = 2*mean(ic[a0,b0]*sin(ph[a0,b0]))
-let cl = 2*mean(ic[a1,b1]*cos(ph[a1,b1]))
-let sl = 2*mean(ic[a1,b1]*sin(ph[a1,b1]))
-let dbm_low = 10*log10((cl^2 + sl^2)/2*1.77/1e-3)
-let settle_low = abs(dbm_low - 10*log10((cp^2 + sp^2)/2*1.77/1e-3))
-set dbm_low = "$&dbm_low"
-set settle_low = "$&settle_low"
-
-alterparam step=1
-reset
-save i(vcoil)
-tran 1p 16.16n 0 10p
-linearize
-let n = 1010
-let ph = 2*pi*990e6*time
-let last = length(time) - 1
-let a1 = last - n
-let a0 = a1 - n
-let b1 = last - 1
-let b0 = a1 - 1
-let ic = i(vcoil)
-let cp = 2*mean(ic[a0,b0]*cos(ph[a0,b0]))
-let sp = 2*mean(ic[a0,b0]*sin(ph[a0,b0]))
-let cl = 2*mean(ic[a1,b1]*cos(ph[a1,b1]))
-let sl = 2*mean(ic[a1,b1]*sin(ph[a1,b1]))
-let dbm_high = 10*log10((cl^2 + sl^2)/2*1.77/1e-3)
-let settle_high = abs(dbm_high - 10*log10((cp^2 + sp^2)/2*1.77/1e-3))
-set dbm_high = "$&dbm_high"
-set settle_high = "$&settle_high"
-
-let step_db = $dbm_high - $dbm_low
-let settle_db = max($settle_low, $settle_high)
+let p = vector(4)
+let first = vector(4)
+let first[0] = 6*n
+let first[1] = 7*n
+let first[2] = 22*n
+let first[3] = 23*n
+let k = 0
+while k < 4
+  let a = first[k]
+  let b = a + n - 1
+  let c = 2*mean(ic[a,b]*cos(ph[a,b]))
+  let s = 2*mean(ic[a,b]*sin(ph[a,b]))
+  let p[k] = 10*log10((c^2 + s^2)/2*1.77/1e-3)
+  let k = k + 1
+end
+let step_db = p[3] - p[1]
+let settle_db = max(abs(p[1] - p[0]), abs(p[3] - p[2]))
 echo "step_db = $&step_db"
 echo "settle_db = $&settle_db"
-echo "low_dbm = $dbm_low"
-echo "high_dbm = $dbm_high"
+let low_dbm = p[1]
+let high_dbm = p[3]
+echo "low_dbm = $&low_dbm"
+echo "high_dbm = $&high_dbm"
 .endc
 .end
