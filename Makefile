@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIG = signoff/libwptdrive.toml
 
-.PHONY: all power test logic check steady clean
+.PHONY: all power test logic check steady clean layout layout-png
 
 # full-code power at typical, schematic
 all: power
@@ -27,3 +27,11 @@ check: test
 
 clean:
 	rm -rf build
+
+# drawn array into build/layout (Magic, from the kit's device generators)
+MAGIC ?= magic
+layout:
+	$(MAGIC) -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc -dnull -noconsole layout/pa_array.tcl
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/pa_array.gds doc/pa_array.png 900 1108

@@ -585,6 +585,8 @@ foreach band [list [list 0.0 $y_outp_top] $y_outn] {
 if {$cells > 1} {
     r metal3 $xc $y_z1 $xce [expr {$y_low_top + 0.2}]
     r metal3 $xc [expr {$y_high0 - 0.2}] $xce [expr {$y_z2 + 2.0}]
+    r metal4 $xc [expr {$y_low_top + 0.6}] $xce [expr {$y_high0 - 0.6}]
+    r metal5 $xc [expr {$y_low0 - 1.3}] $xce [expr {$y_high_top + 1.3}]
 }
 
 # phase lines on metal3, all four fed at the corridor
