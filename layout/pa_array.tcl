@@ -257,9 +257,10 @@ set phase_names {PHA PHBB PHB PHAB}
 set phase_w 1.5
 set y_phase {}
 for {set i 0} {$i < 4} {incr i} {
-    lappend y_phase [expr {$y_phase0 + $phase_w/2 + $i*2.0}]
+    lappend y_phase [expr {$y_phase0 + 2.25 + $i*3.5}]
 }
-set y_high0 [expr {$y_phase0 + 4*2.0 + $mim_keep}]
+set y_phase_top [expr {$y_phase0 + 15.0}]
+set y_high0 [expr {$y_phase_top + $mim_keep}]
 set y_high {}
 set y $y_high0
 foreach l [list $xcdd_l $xcd_l $xcd_l] {
@@ -365,7 +366,7 @@ proc chain_rows {x0 phase out mid nand stack output y_edge dir x_phase x_en x_ou
 
 proc draw_unit {} {
     global slice_w slice_l piece_w xcd_l xcdd_l row_gap mim_keep y_ca y_z1 y_low0 y_low y_low_top
-    global y_en0 y_phase0 y_phase y_high0 y_high y_high_top y_z2 y_cb y_outn height
+    global y_en0 y_phase0 y_phase y_phase_top y_high0 y_high y_high_top y_z2 y_cb y_outn height
     global x_slice x_piece x_island x_channel
     lassign $x_channel xg_l xph_l xen_l xen_r xph_r xg_r
 
@@ -489,7 +490,7 @@ proc draw_unit {} {
     set vddd_l 28.1
     set vddd_r 32.1
     set edge_low [expr {$y_en0 - 0.3}]
-    set edge_high [expr {$y_phase0 + 8.0 - 0.5 + 0.3}]
+    set edge_high [expr {$y_phase_top + 0.3}]
     set pa [chain_rows 0.8 PHA p pai pan pax gpa $edge_low 1 $xph_l $xen_l $xg_l $vss_l $vddd_l]
     set na [chain_rows 34.6 PHBB n nai nan nax gna $edge_low 1 $xph_r $xen_r $xg_r $vss_r $vddd_r]
     set nb [chain_rows 0.8 PHAB n nbi nbn nbx gnb $edge_high -1 $xph_l $xen_l $xg_l $vss_l $vddd_l]
@@ -502,6 +503,10 @@ proc draw_unit {} {
     set hi [expr {[dict get $nb rails_b VSS] + 0.6}]
     r metal3 {*}[lrange $x_island 0 0] [expr {$y_high0 - 1.3}] {*}[lrange $x_island 1 1] $hi
     via3 [expr {([lindex $x_island 0] + [lindex $x_island 1]) / 2.0}] [expr {$y_high0 - 0.95}] 4.6 0.5
+
+    # VSS across the channel below and above the driver rows, so the plates form one sheet
+    r metal3 27.0 [expr {$y_low0 - 0.2}] 33.4 [expr {$lo - 0.5}]
+    r metal3 27.0 [expr {$hi + 0.5}] 33.4 [expr {$y_high_top + 0.2}]
 
     # channel verticals
     set gl [lindex $gya 0]; set gr [lindex $gya 1]
@@ -589,9 +594,17 @@ if {$cells > 1} {
     r metal5 $xc [expr {$y_low0 - 1.3}] $xce [expr {$y_high_top + 1.3}]
 }
 
-# phase lines on metal3, all four fed at the corridor
+# phase lines on metal3, all four fed at the corridor. A VDDD shield runs on each side of every
+# line, so each line sees the same neighbours whatever the lines beside it do.
 for {set i 0} {$i < 4} {incr i} {
     hwire metal3 [lindex $y_phase $i] 0.0 $length $phase_w
+}
+for {set j 0} {$j < 5} {incr j} {
+    set ys [expr {$y_phase0 + 0.5 + 3.5*$j}]
+    hwire metal3 $ys 0.0 $length 1.0
+    for {set k 0} {$k < $cells} {incr k} {
+        foreach dx {10.0 50.0} { via3 [expr {[cell_x $k] + $dx}] $ys 0.4 0.4 }
+    }
 }
 
 # enable tracks on metal2: EN0..EN(feed) run left of the corridor, the rest right of it
