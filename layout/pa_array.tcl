@@ -260,7 +260,7 @@ for {set i 0} {$i < 4} {incr i} {
     lappend y_phase [expr {$y_phase0 + 2.25 + $i*3.5}]
 }
 set y_phase_top [expr {$y_phase0 + 15.0}]
-set y_high0 [expr {$y_phase_top + $mim_keep}]
+set y_high0 [expr {$y_phase_top + $mim_keep + 0.4}]
 set y_high {}
 set y $y_high0
 foreach l [list $xcdd_l $xcd_l $xcd_l] {
@@ -276,8 +276,8 @@ set height [lindex $y_outn 1]
 # capm x ranges; the generator draws each plate 1.66 um wider on its right, with a bottom-plate
 # strip of metal4 there, so every metal4 sheet keeps clear of x = capm right + 0.86 to + 1.94
 set x_slice {{0.6 27.1} {29.7 56.2}}
-set x_piece {{0.6 25.6} {34.0 59.0}}
-set x_island {27.7 32.6}
+set x_piece {{0.6 25.6} {33.7 58.7}}
+set x_island {27.7 32.3}
 # channel verticals: left gate, left phase, left enable, right enable, right phase, right gate
 set x_channel {26.9 27.7 28.5 31.5 32.3 33.1}
 
@@ -405,7 +405,7 @@ proc draw_unit {} {
     foreach span [list [list [expr {$y_low0-0.2}] [expr {$y_low_top+0.2}]] [list [expr {$y_high0-0.2}] [expr {$y_high_top+0.2}]]] {
         lassign $span ya yb
         r metal3 0.4 $ya 27.26 $yb
-        r metal3 33.2 $ya 60.9 $yb
+        r metal3 33.0 $ya 60.9 $yb
     }
     r metal3 0.4 $y_high_top 27.26 [expr {$y_z2 + 2.0}]
     set ylow_plate [expr {$y_low0 - 0.2}]
@@ -486,9 +486,9 @@ proc draw_unit {} {
 
     # drivers: leg A chains under the lower block, leg B chains under the upper block
     set vss_l 26.1
-    set vss_r 33.5
+    set vss_r 33.35
     set vddd_l 28.1
-    set vddd_r 32.1
+    set vddd_r 31.8
     set edge_low [expr {$y_en0 - 0.3}]
     set edge_high [expr {$y_phase_top + 0.3}]
     set pa [chain_rows 0.8 PHA p pai pan pax gpa $edge_low 1 $xph_l $xen_l $xg_l $vss_l $vddd_l]
@@ -499,10 +499,10 @@ proc draw_unit {} {
     # VDDD islands in the channel
     set lo [expr {[dict get $pa rails_b VSS] - 0.6}]
     r metal3 {*}[lrange $x_island 0 0] $lo {*}[lrange $x_island 1 1] [expr {$y_low_top + 1.3}]
-    via3 [expr {([lindex $x_island 0] + [lindex $x_island 1]) / 2.0}] [expr {$y_low_top + 0.95}] 4.6 0.5
+    via3 [expr {([lindex $x_island 0] + [lindex $x_island 1]) / 2.0}] [expr {$y_low_top + 0.95}] 4.4 0.5
     set hi [expr {[dict get $nb rails_b VSS] + 0.6}]
     r metal3 {*}[lrange $x_island 0 0] [expr {$y_high0 - 1.3}] {*}[lrange $x_island 1 1] $hi
-    via3 [expr {([lindex $x_island 0] + [lindex $x_island 1]) / 2.0}] [expr {$y_high0 - 0.95}] 4.6 0.5
+    via3 [expr {([lindex $x_island 0] + [lindex $x_island 1]) / 2.0}] [expr {$y_high0 - 0.95}] 4.4 0.5
 
     # VSS across the channel below and above the driver rows, so the plates form one sheet
     r metal3 27.0 [expr {$y_low0 - 0.2}] 33.4 [expr {$lo - 0.5}]
@@ -588,8 +588,9 @@ foreach band [list [list 0.0 $y_outp_top] $y_outn] {
 
 # supplies and sheets across the feed corridor
 if {$cells > 1} {
-    r metal3 $xc $y_z1 $xce [expr {$y_low_top + 0.2}]
-    r metal3 $xc [expr {$y_high0 - 0.2}] $xce [expr {$y_z2 + 2.0}]
+    r metal3 $xc $y_z1 [expr {$xce - 1.0}] [expr {$y_low_top + 0.2}]
+    r metal3 [expr {$xce - 1.0}] [expr {$y_low0 - 0.2}] [expr {$xce + 0.5}] [expr {$y_low_top + 0.2}]
+    r metal3 $xc [expr {$y_high0 - 0.2}] [expr {$xce + 0.5}] [expr {$y_z2 + 2.0}]
     r metal4 $xc [expr {$y_low_top + 0.6}] $xce [expr {$y_high0 - 0.6}]
     r metal5 $xc [expr {$y_low0 - 1.3}] $xce [expr {$y_high_top + 1.3}]
 }
