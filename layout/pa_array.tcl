@@ -250,16 +250,16 @@ foreach l [list $xcd_l $xcd_l $xcdd_l] {
     set y [expr {$y + $l + $row_gap}]
 }
 set y_low_top [lindex $y_low end 1]
-set y_en0 [expr {$y_low_top + 1.55}]
+set y_en0 [expr {$y_low_top + 2.7}]
 set en_pitch 0.6
 set y_phase0 [expr {$y_en0 + 16*$en_pitch + 0.3}]
 set phase_names {PHA PHBB PHB PHAB}
-set phase_w 1.5
+set phase_w 2.0
 set y_phase {}
 for {set i 0} {$i < 4} {incr i} {
-    lappend y_phase [expr {$y_phase0 + 2.25 + $i*3.5}]
+    lappend y_phase [expr {$y_phase0 + 2.5 + $i*4.0}]
 }
-set y_phase_top [expr {$y_phase0 + 15.0}]
+set y_phase_top [expr {$y_phase0 + 17.0}]
 set y_high0 [expr {$y_phase_top + $mim_keep + 0.4}]
 set y_high {}
 set y $y_high0
@@ -489,7 +489,7 @@ proc draw_unit {} {
     set vss_r 33.35
     set vddd_l 28.1
     set vddd_r 31.8
-    set edge_low [expr {$y_en0 - 0.3}]
+    set edge_low [expr {$y_en0 - 1.6}]
     set edge_high [expr {$y_phase_top + 0.3}]
     set pa [chain_rows 0.8 PHA p pai pan pax gpa $edge_low 1 $xph_l $xen_l $xg_l $vss_l $vddd_l]
     set na [chain_rows 34.6 PHBB n nai nan nax gna $edge_low 1 $xph_r $xen_r $xg_r $vss_r $vddd_r]
@@ -534,8 +534,15 @@ proc draw_unit {} {
         phase_tap $x $yl $from
     }
 
-    # VDDD across the phase band on metal4, joining the two driver supplies
-    r metal4 0.0 [expr {$y_low_top + 0.6}] 60.0 [expr {$y_high0 - 0.6}]
+    # VDDD across the phase band on metal4, joining the two driver supplies, with a link over
+    # the channel. A VDDD shield on metal3 also runs between the enable band and the leg A
+    # drivers' tracks, so their phase tracks see what the leg B ones see.
+    vddd_cover 0.0 60.0
+    r metal4 28.0 [expr {$y_low_top + 0.6}] 32.0 [expr {$y_high0 - 0.6}]
+    foreach xs {{0.0 27.0} {33.0 60.0}} {
+        hwire metal3 [expr {$y_en0 - 0.8}] {*}$xs 1.0
+    }
+    foreach x {10.0 50.0} { via3 $x [expr {$y_en0 - 0.8}] 0.4 0.4 }
 
     # VDD on metal5 over the whole decoupling region, down onto every XCD top plate
     r metal5 0.0 [expr {$y_low0 - 1.3}] 60.0 [expr {$y_high_top + 1.3}]
@@ -545,6 +552,18 @@ proc draw_unit {} {
             via4 [expr {$xa + 2.0}] [expr {[lindex $row 0] + 2.0}] [expr {$xb - 2.0}] [expr {[lindex $row 1] - 2.0}]
         }
     }
+}
+
+# VDDD metal4 over the phase band, open above each phase line: one sheet from the driver band to
+# the first shield, a strip over each inner shield, one sheet from the last shield on
+proc vddd_cover {x1 x2} {
+    global y_low_top y_phase0 y_phase_top y_high0
+    r metal4 $x1 [expr {$y_low_top + 0.6}] $x2 [expr {$y_phase0 + 1.3}]
+    for {set j 1} {$j < 4} {incr j} {
+        set ys [expr {$y_phase0 + 0.5 + 4.0*$j}]
+        r metal4 $x1 [expr {$ys - 0.8}] $x2 [expr {$ys + 0.8}]
+    }
+    r metal4 $x1 [expr {$y_phase_top - 1.3}] $x2 [expr {$y_high0 - 0.6}]
 }
 
 # metal1 to a metal3 phase line: via1 and via2 side by side on a metal2 pad
@@ -591,7 +610,7 @@ if {$cells > 1} {
     r metal3 $xc $y_z1 [expr {$xce - 1.0}] [expr {$y_low_top + 0.2}]
     r metal3 [expr {$xce - 1.0}] [expr {$y_low0 - 0.2}] [expr {$xce + 0.5}] [expr {$y_low_top + 0.2}]
     r metal3 $xc [expr {$y_high0 - 0.2}] [expr {$xce + 0.5}] [expr {$y_z2 + 2.0}]
-    r metal4 $xc [expr {$y_low_top + 0.6}] $xce [expr {$y_high0 - 0.6}]
+    vddd_cover $xc $xce
     r metal5 $xc [expr {$y_low0 - 1.3}] $xce [expr {$y_high_top + 1.3}]
 }
 
@@ -601,7 +620,7 @@ for {set i 0} {$i < 4} {incr i} {
     hwire metal3 [lindex $y_phase $i] 0.0 $length $phase_w
 }
 for {set j 0} {$j < 5} {incr j} {
-    set ys [expr {$y_phase0 + 0.5 + 3.5*$j}]
+    set ys [expr {$y_phase0 + 0.5 + 4.0*$j}]
     hwire metal3 $ys 0.0 $length 1.0
     for {set k 0} {$k < $cells} {incr k} {
         foreach dx {10.0 50.0} { via3 [expr {[cell_x $k] + $dx}] $ys 0.4 0.4 }
