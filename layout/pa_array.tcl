@@ -250,16 +250,19 @@ foreach l [list $xcd_l $xcd_l $xcdd_l] {
     set y [expr {$y + $l + $row_gap}]
 }
 set y_low_top [lindex $y_low end 1]
-set y_en0 [expr {$y_low_top + 2.7}]
+# enable tracks run on metal2 under the second decoupling row, below the VSS plates
+set y_en0 [expr {[lindex $y_low 1 0] + 3.0}]
 set en_pitch 0.6
-set y_phase0 [expr {$y_en0 + 16*$en_pitch + 0.3}]
+# phase band: shield, line, shield ... shield on metal3, 1.5 um from line to shield
+set y_phase0 [expr {$y_low_top + 1.5}]
 set phase_names {PHA PHBB PHB PHAB}
 set phase_w 2.0
+set phase_pitch 6.0
 set y_phase {}
 for {set i 0} {$i < 4} {incr i} {
-    lappend y_phase [expr {$y_phase0 + 2.5 + $i*4.0}]
+    lappend y_phase [expr {$y_phase0 + 3.5 + $i*$phase_pitch}]
 }
-set y_phase_top [expr {$y_phase0 + 17.0}]
+set y_phase_top [expr {$y_phase0 + 4*$phase_pitch + 1.0}]
 set y_high0 [expr {$y_phase_top + $mim_keep + 0.4}]
 set y_high {}
 set y $y_high0
@@ -489,7 +492,7 @@ proc draw_unit {} {
     set vss_r 33.35
     set vddd_l 28.1
     set vddd_r 31.8
-    set edge_low [expr {$y_en0 - 1.6}]
+    set edge_low [expr {$y_phase0 - 0.3}]
     set edge_high [expr {$y_phase_top + 0.3}]
     set pa [chain_rows 0.8 PHA p pai pan pax gpa $edge_low 1 $xph_l $xen_l $xg_l $vss_l $vddd_l]
     set na [chain_rows 34.6 PHBB n nai nan nax gna $edge_low 1 $xph_r $xen_r $xg_r $vss_r $vddd_r]
@@ -498,8 +501,8 @@ proc draw_unit {} {
 
     # VDDD islands in the channel
     set lo [expr {[dict get $pa rails_b VSS] - 0.6}]
-    r metal3 {*}[lrange $x_island 0 0] $lo {*}[lrange $x_island 1 1] [expr {$y_low_top + 1.3}]
-    via3 [expr {([lindex $x_island 0] + [lindex $x_island 1]) / 2.0}] [expr {$y_low_top + 0.95}] 4.4 0.5
+    r metal3 {*}[lrange $x_island 0 0] $lo {*}[lrange $x_island 1 1] [expr {$y_low_top + 1.05}]
+    via3 [expr {([lindex $x_island 0] + [lindex $x_island 1]) / 2.0}] [expr {$y_low_top + 0.825}] 4.4 0.32
     set hi [expr {[dict get $nb rails_b VSS] + 0.6}]
     r metal3 {*}[lrange $x_island 0 0] [expr {$y_high0 - 1.3}] {*}[lrange $x_island 1 1] $hi
     via3 [expr {([lindex $x_island 0] + [lindex $x_island 1]) / 2.0}] [expr {$y_high0 - 0.95}] 4.4 0.5
@@ -519,10 +522,10 @@ proc draw_unit {} {
     vwire metal1 $xg_r [dict get $pb tracks_b gpb] [lindex $gyb 1]
     via1 $xg_r [dict get $pb tracks_b gpb]
 
-    vwire metal1 $xen_l [dict get $pa tracks_a EN] [dict get $nb tracks_a EN]
+    vwire metal1 $xen_l [expr {$y_en0 - 0.2}] [dict get $nb tracks_a EN]
     via1 $xen_l [dict get $pa tracks_a EN]
     via1 $xen_l [dict get $nb tracks_a EN]
-    vwire metal1 $xen_r [dict get $na tracks_a EN] [dict get $pb tracks_a EN]
+    vwire metal1 $xen_r [expr {$y_en0 - 0.2}] [dict get $pb tracks_a EN]
     via1 $xen_r [dict get $na tracks_a EN]
     via1 $xen_r [dict get $pb tracks_a EN]
 
@@ -535,17 +538,14 @@ proc draw_unit {} {
     }
 
     # VDDD across the phase band on metal4, joining the two driver supplies, with a link over
-    # the channel. A VDDD shield on metal3 also runs between the enable band and the leg A
-    # drivers' tracks, so their phase tracks see what the leg B ones see.
+    # the channel
     vddd_cover 0.0 60.0
     r metal4 28.0 [expr {$y_low_top + 0.6}] 32.0 [expr {$y_high0 - 0.6}]
-    foreach xs {{0.0 27.0} {33.0 60.0}} {
-        hwire metal3 [expr {$y_en0 - 0.8}] {*}$xs 1.0
-    }
-    foreach x {10.0 50.0} { via3 $x [expr {$y_en0 - 0.8}] 0.4 0.4 }
 
-    # VDD on metal5 over the whole decoupling region, down onto every XCD top plate
-    r metal5 0.0 [expr {$y_low0 - 1.3}] 60.0 [expr {$y_high_top + 1.3}]
+    # VDD on metal5 over each decoupling block, down onto every XCD top plate. The strip
+    # between them, over the phase band, is VDDD, drawn with the array.
+    r metal5 0.0 [expr {$y_low0 - 1.3}] 60.0 [expr {$y_low_top - 1.2}]
+    r metal5 0.0 [expr {$y_high0 + 1.2}] 60.0 [expr {$y_high_top + 1.3}]
     foreach row [list [lindex $y_low 0] [lindex $y_low 1] [lindex $y_high 1] [lindex $y_high 2]] {
         foreach xp $x_piece {
             lassign $xp xa xb
@@ -560,7 +560,7 @@ proc vddd_cover {x1 x2} {
     global y_low_top y_phase0 y_phase_top y_high0
     r metal4 $x1 [expr {$y_low_top + 0.6}] $x2 [expr {$y_phase0 + 1.3}]
     for {set j 1} {$j < 4} {incr j} {
-        set ys [expr {$y_phase0 + 0.5 + 4.0*$j}]
+        set ys [expr {$y_phase0 + 0.5 + 6.0*$j}]
         r metal4 $x1 [expr {$ys - 0.8}] $x2 [expr {$ys + 0.8}]
     }
     r metal4 $x1 [expr {$y_phase_top - 1.3}] $x2 [expr {$y_high0 - 0.6}]
@@ -606,12 +606,29 @@ foreach band [list [list 0.0 $y_outp_top] $y_outn] {
 }
 
 # supplies and sheets across the feed corridor
+r metal3 $xc $y_z1 [expr {$xce - 1.0}] [expr {$y_low_top + 0.2}]
+r metal3 [expr {$xce - 1.0}] [expr {$y_low0 - 0.2}] [expr {$xce + 0.5}] [expr {$y_low_top + 0.2}]
+r metal3 $xc [expr {$y_high0 - 0.2}] [expr {$xce + 0.5}] [expr {$y_z2 + 2.0}]
+vddd_cover $xc $xce
+r metal5 $xc [expr {$y_low0 - 1.3}] $xce [expr {$y_high_top + 1.3}]
+
+# VDDD on metal5 over the phase band, each half joined to the metal4 below it per cell
+set y_d5 [list [expr {$y_low_top + 0.4}] [expr {$y_high0 - 0.4}]]
 if {$cells > 1} {
-    r metal3 $xc $y_z1 [expr {$xce - 1.0}] [expr {$y_low_top + 0.2}]
-    r metal3 [expr {$xce - 1.0}] [expr {$y_low0 - 0.2}] [expr {$xce + 0.5}] [expr {$y_low_top + 0.2}]
-    r metal3 $xc [expr {$y_high0 - 0.2}] [expr {$xce + 0.5}] [expr {$y_z2 + 2.0}]
-    vddd_cover $xc $xce
-    r metal5 $xc [expr {$y_low0 - 1.3}] $xce [expr {$y_high_top + 1.3}]
+    set halves [list [list 0.0 [expr {$xc - 1.6}]] [list [expr {$xce + 1.6}] $length]]
+} else {
+    set halves [list [list 0.0 [expr {$xc - 1.6}]]]
+}
+foreach half $halves {
+    r metal5 [lindex $half 0] {*}[lrange $y_d5 0 0] [lindex $half 1] {*}[lrange $y_d5 1 1]
+}
+for {set k 0} {$k < $cells} {incr k} {
+    set x0 [cell_x $k]
+    foreach xs {{2.0 25.0} {35.0 58.0}} {
+        lassign $xs xa xb
+        via4 [expr {$x0 + $xa}] [expr {$y_low_top + 0.8}] [expr {$x0 + $xb}] [expr {$y_low_top + 2.6}]
+        via4 [expr {$x0 + $xa}] [expr {$y_high0 - 2.6}] [expr {$x0 + $xb}] [expr {$y_high0 - 0.8}]
+    }
 }
 
 # phase lines on metal3, all four fed at the corridor. A VDDD shield runs on each side of every
@@ -620,7 +637,7 @@ for {set i 0} {$i < 4} {incr i} {
     hwire metal3 [lindex $y_phase $i] 0.0 $length $phase_w
 }
 for {set j 0} {$j < 5} {incr j} {
-    set ys [expr {$y_phase0 + 0.5 + 4.0*$j}]
+    set ys [expr {$y_phase0 + 0.5 + $phase_pitch*$j}]
     hwire metal3 $ys 0.0 $length 1.0
     for {set k 0} {$k < $cells} {incr k} {
         foreach dx {10.0 50.0} { via3 [expr {[cell_x $k] + $dx}] $ys 0.4 0.4 }
