@@ -673,9 +673,11 @@ for {set k 0} {$k < $cells} {incr k} {
 # phase feeds down the corridor
 set xph0 [expr {$xc + 1.2 + 0.6*$feed_after + 1.4}]
 foreach net $phase_names i {0 1 2 3} {
-    set xv [expr {$xph0 + 1.6*$i}]
+    set xv [expr {$xph0 + 1.8*$i}]
     set yl [lindex $y_phase $i]
-    vwire metal1 $xv $yl $top 1.0
+    # widths in proportion to length give the four feeds the same resistance
+    set w [expr {1.2 * ($top - $yl) / ($top - [lindex $y_phase 3])}]
+    vwire metal1 $xv $yl $top $w
     phase_tap $xv $yl 1
     box values [u [expr {$xv - 0.5}]] [u [expr {$top - 0.5}]] [u [expr {$xv + 0.5}]] [u $top]
     label $net FreeSans 0.3 0 0 0 c metal1
