@@ -58,14 +58,4 @@ XCB OUTN swb sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ as XCA
 XCD VDD VSS sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6 $ 10 pF, 310 pF in the array: 0.26 ohm at the 2f0 supply ripple
 XCDD VDDD VSS sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pF, ten times the charge of one driver edge
 
-* estimated wiring and bottom-plate loads
-CBA swa VSS 27f $ met3 plate of 770 um2 to substrate
-CBB swb VSS 27f
-CWA swa VSS 15f $ switch drains to the slice
-CWB swb VSS 15f
-CGPA gpa VSS 8f $ gate runs across 30 fingers
-CGPB gpb VSS 8f
-CGNA gna VSS 4f
-CGNB gnb VSS 4f
-
 .ends pa_cell
