@@ -253,14 +253,14 @@ set y_low_top [lindex $y_low end 1]
 # enable tracks run on metal2 under the second decoupling row, below the VSS plates
 set y_en0 [expr {[lindex $y_low 1 0] + 3.0}]
 set en_pitch 0.6
-# phase band: shield, line, shield ... shield on metal3, 1.5 um from line to shield
+# phase band: shield, line, shield ... shield on metal3, 2.5 um from line to shield
 set y_phase0 [expr {$y_low_top + 1.5}]
 set phase_names {PHA PHBB PHB PHAB}
 set phase_w 2.0
-set phase_pitch 6.0
+set phase_pitch 8.0
 set y_phase {}
 for {set i 0} {$i < 4} {incr i} {
-    lappend y_phase [expr {$y_phase0 + 3.5 + $i*$phase_pitch}]
+    lappend y_phase [expr {$y_phase0 + 4.5 + $i*$phase_pitch}]
 }
 set y_phase_top [expr {$y_phase0 + 4*$phase_pitch + 1.0}]
 set y_high0 [expr {$y_phase_top + $mim_keep + 0.4}]
@@ -554,15 +554,11 @@ proc draw_unit {} {
     }
 }
 
-# VDDD metal4 over the phase band, open above each phase line: one sheet from the driver band to
-# the first shield, a strip over each inner shield, one sheet from the last shield on
+# VDDD metal4 on both sides of the phase band, open above the lines: one sheet from the driver
+# band over the first shield, one from the last shield on
 proc vddd_cover {x1 x2} {
     global y_low_top y_phase0 y_phase_top y_high0
     r metal4 $x1 [expr {$y_low_top + 0.6}] $x2 [expr {$y_phase0 + 1.3}]
-    for {set j 1} {$j < 4} {incr j} {
-        set ys [expr {$y_phase0 + 0.5 + 6.0*$j}]
-        r metal4 $x1 [expr {$ys - 0.8}] $x2 [expr {$ys + 0.8}]
-    }
     r metal4 $x1 [expr {$y_phase_top - 1.3}] $x2 [expr {$y_high0 - 0.6}]
 }
 
@@ -640,7 +636,7 @@ for {set j 0} {$j < 5} {incr j} {
     set ys [expr {$y_phase0 + 0.5 + $phase_pitch*$j}]
     hwire metal3 $ys 0.0 $length 1.0
     for {set k 0} {$k < $cells} {incr k} {
-        foreach dx {10.0 50.0} { via3 [expr {[cell_x $k] + $dx}] $ys 0.4 0.4 }
+        via3 [expr {[cell_x $k] + 30.0}] $ys 1.6 0.4
     }
 }
 
