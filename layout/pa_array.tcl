@@ -511,6 +511,11 @@ proc draw_unit {} {
     r metal3 27.0 [expr {$y_low0 - 0.2}] 33.4 [expr {$lo - 0.5}]
     r metal3 27.0 [expr {$hi + 0.5}] 33.4 [expr {$y_high_top + 0.2}]
 
+    # VSS of the two blocks joined on metal2 under the phase band, beside the plates' contacts
+    r metal2 58.8 [expr {$y_low_top - 1.6}] 59.8 [expr {$y_high0 + 1.6}]
+    via2 59.3 [expr {$y_low_top - 1.0}] 0.9 1.0
+    via2 59.3 [expr {$y_high0 + 1.0}] 0.9 1.0
+
     # channel verticals
     set gl [lindex $gya 0]; set gr [lindex $gya 1]
     vwire metal1 $xg_l $gl [dict get $pa tracks_b gpa]

@@ -36,7 +36,8 @@ coil are bench models (doc/benches.rst).
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet) and from one
+All figures come from the schematic (the array is drawn, see doc/layout.rst,
+but no row simulates its extracted netlist yet) and from one
 run of `.ci/run` on a clean clone, with the circuits, benches and configuration
 of this commit (`signoff run signoff/libwptdrive.toml`, which ended SIGNOFF
 OPEN). Corners: tt (1.8 V,
@@ -107,6 +108,8 @@ Set-up, from a clone:
     make check
 
 `make` alone runs the full-code power bench at typical and prints its figures.
+`make layout` draws the array into build/layout with Magic, and
+`signoff run signoff/pa_array.toml` checks it.
 `make check` runs the unit tests and `signoff run` on signoff/libwptdrive.toml.
 `.ci/run` does both set-up steps.
 
@@ -121,6 +124,7 @@ two thirds of those periods.
 - doc/sizing.rst: switch characterisation and the width iteration
 - doc/benches.rst: the bench harness and the steady start
 - doc/clkgen.rst: the clock generator
+- doc/layout.rst: the drawn array, its checks and its wiring resistance
 - doc/design_review.rst: the review of the plan and what covers each case
 - doc/failures/: design failures met, with cause and fix
 
