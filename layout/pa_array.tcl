@@ -254,7 +254,7 @@ set y_low_top [lindex $y_low end 1]
 set y_en0 [expr {[lindex $y_low 1 0] + 3.0}]
 set en_pitch 0.6
 # phase band: shield, line, shield ... shield on metal3, 2.5 um from line to shield
-set y_phase0 [expr {$y_low_top + 1.5}]
+set y_phase0 [expr {$y_low_top + 1.8}]
 set phase_names {PHA PHBB PHB PHAB}
 set phase_w 2.0
 set phase_pitch 8.0
@@ -501,8 +501,8 @@ proc draw_unit {} {
 
     # VDDD islands in the channel
     set lo [expr {[dict get $pa rails_b VSS] - 0.6}]
-    r metal3 {*}[lrange $x_island 0 0] $lo {*}[lrange $x_island 1 1] [expr {$y_low_top + 1.05}]
-    via3 [expr {([lindex $x_island 0] + [lindex $x_island 1]) / 2.0}] [expr {$y_low_top + 0.825}] 4.4 0.32
+    r metal3 {*}[lrange $x_island 0 0] $lo {*}[lrange $x_island 1 1] [expr {$y_low_top + 1.3}]
+    via3 [expr {([lindex $x_island 0] + [lindex $x_island 1]) / 2.0}] [expr {$y_low_top + 0.95}] 4.4 0.5
     set hi [expr {[dict get $nb rails_b VSS] + 0.6}]
     r metal3 {*}[lrange $x_island 0 0] [expr {$y_high0 - 1.3}] {*}[lrange $x_island 1 1] $hi
     via3 [expr {([lindex $x_island 0] + [lindex $x_island 1]) / 2.0}] [expr {$y_high0 - 0.95}] 4.4 0.5
@@ -582,7 +582,7 @@ draw_unit
 
 load pa_array
 set feed_after [expr {$cells / 2}]
-set corridor 28.0
+set corridor 33.0
 proc cell_x {k} {
     global pitch feed_after corridor
     return [expr {$k*$pitch + ($k > $feed_after ? $corridor : 0.0)}]
@@ -672,9 +672,9 @@ for {set k 0} {$k < $cells} {incr k} {
 }
 
 # phase feeds down the corridor
-set xph0 [expr {$xc + 1.2 + 0.6*$feed_after + 1.4}]
+set xph0 [expr {$xc + 1.2 + 0.6*$feed_after + 2.85}]
 foreach net $phase_names i {0 1 2 3} {
-    set xv [expr {$xph0 + 1.8*$i}]
+    set xv [expr {$xph0 + 2.4*$i}]
     set yl [lindex $y_phase $i]
     # widths in proportion to length give the four feeds the same resistance
     set w [expr {1.2 * ($top - $yl) / ($top - [lindex $y_phase 3])}]
