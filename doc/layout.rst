@@ -1,0 +1,251 @@
+pa_array: the drawn bridge array
+================================
+
+The 31 bridge cells are drawn by one Magic Tcl script, layout/pa_array.tcl,
+from the kit's device generators (nfet_01v8, pfet_01v8 and cap_mim_m3_1
+through ``magic::gencell``). ``make layout`` writes build/layout/pa_array.gds
+in about 2 s. The cells stand in one row at a 60 µm pitch, with a 33 µm feed
+corridor between cell 15 and cell 16 (counted from 0), where the phase lines
+and the enables enter. The array is 1893 µm by 259 µm (0.491 mm²).
+
+.. image:: pa_array.png
+
+The picture shows cells 14 to 17 and the corridor. layout/plot.py draws it
+from the GDS (``make layout-png``).
+
+Floor plan of a cell
+--------------------
+
+A cell is stacked across the row, from the OUTP edge to the OUTN edge:
+
+=================  ===========  ======================================================
+Band               y (µm)       Contents
+=================  ===========  ======================================================
+OUTP bus           0 to 12      metal4 and metal5 in parallel, the full array length
+Slice A            14 to 29     the two pieces of XCA over the leg A switches
+Supply zone A      30 to 32     VDD pad, VSS sheet, switch-node tabs of slice A
+Lower block        33 to 111    XCD, XCD, XCDD rows; the leg A drivers under XCDD
+Phase band         113 to 146   PHA, PHBB, PHB, PHAB on metal3 between five shields
+Upper block        148 to 226   XCDD, XCD, XCD rows; the leg B drivers under XCDD
+Supply zone B      228 to 230   as zone A, for leg B
+Slice B            231 to 245   the two pieces of XCB over the leg B switches
+OUTN bus           247 to 259   as the OUTP bus
+=================  ===========  ======================================================
+
+The stack is mirrored about the middle of the phase band, so leg A and leg B
+see the same wiring. Each slice's top plate steps straight onto its own bus,
+each leg's switches take VDD and VSS from the zone next to them, and each
+leg's drivers sit under the XCDD row next to the phase band. A channel from
+x = 26.3 µm to 33.7 µm runs up the middle of the cell with no MIM over it. It
+carries the gate lines from the drivers to the switches, the phase and enable
+taps, the driver supply vias and a VDDD island on metal3.
+
+The generator draws a MIM of at most 30 µm a side, and its bottom plate
+reaches 1.66 µm past the top plate on the right, with a via3 and a metal4
+strip there. The slices and the decoupling capacitors are therefore split
+into pieces that fit the pitch, with the area of the schematic's device:
+
+=======  ====================  ===========================  ============
+Device   Schematic (µm)        Drawn (µm)                   Area (µm²)
+=======  ====================  ===========================  ============
+XCA      27.7 x 27.7           2 pieces of 26.5 x 14.477    767.3
+XCB      27.7 x 27.7           2 pieces of 26.5 x 14.477    767.3
+XCD      70.6 x 70.6           8 pieces of 25.0 x 24.922    4984.4
+XCDD     49.85 x 49.85         4 pieces of 25.0 x 24.850    2485.0
+=======  ====================  ===========================  ============
+
+LVS merges parallel MIMs by area, so the pieces match the single schematic
+device. The output slices lie over the switches. Of the decoupling rows only
+XCDD has devices under it (the drivers); the XCD rows cover bare substrate,
+as the cell has nothing left to place under its 10 pF.
+
+Each transistor keeps its generator guard ring as its body tie. The switches
+are one generator call each (nf 38 and nf 15, 5 µm fingers). Their source
+and drain bars run on metal2 onto 2 µm wide spines that reach the supply zone
+(VDD through via3 onto the XCD top plates, VSS onto the bottom-plate sheet)
+and the slice's bottom plate. The drivers are four chains of two rows each.
+Every terminal leaves on a metal1 riser to metal2 tracks on one side of its
+row, or to the VSS and VDDD rails on the other.
+
+Phase lines and enables
+-----------------------
+
+The four phase lines are 2.0 µm of metal3, 8 µm apart. A 1.0 µm metal3
+shield tied to VDDD runs 2.5 µm from each side of every line, and metal4 is
+left open above the lines. Every line runs the full array length and is fed
+at the corridor, so the far taps are about 950 µm and 890 µm of line from
+the feed. The order from the OUTP side is PHA, PHBB, PHB, PHAB. The leg A
+drivers (PHA and PHBB) take their taps down and the leg B drivers (PHB and
+PHAB) up. As the stack is mirrored, PHA and PHAB have taps of the same length
+and shape, and so have PHB and PHBB. The pull-up chains (PHA, PHB) sit left
+of the channel and the pull-down chains right of it, in both halves.
+
+In the corridor the four feeds come down on metal1 from the OUTN edge, 2 µm
+clear of the enable feeds. A feed to a lower line is longer, so it is wider
+in proportion, and the four feeds have the same resistance (12.2 Ω). The
+feeds stand 2.4 µm apart, so the split of a line into its left and right
+parts differs between lines by up to 7.2 µm (0.17 Ω).
+
+The 31 enable lines run on metal2 under the second row of the lower block,
+below the VSS plates, in 16 tracks at 0.6 µm pitch. EN0 to EN15 leave the
+corridor to the left and EN16 to EN30 to the right, on the same tracks. Each
+cell reaches its own track with the two enable verticals in its channel.
+
+Supplies and buses
+------------------
+
+================  ==========================================================
+Net               Drawn
+================  ==========================================================
+OUTP, OUTN        12 µm of metal4 under 12 µm of metal5, via4 every 6 µm
+VDD               metal5 over each decoupling block (78 µm wide), joined
+                  across the corridor; the XCD top plates on metal4
+VSS               the metal3 bottom plates of all decoupling pieces, joined
+                  across the channel above and below the driver rows, and
+                  between the two blocks by a metal2 strap in every cell;
+                  the supply-zone sheets; the substrate through every nfet
+                  guard ring
+VDDD              metal5 over the phase band (35.8 µm, split at the
+                  corridor), metal4 on both sides of the band, the metal3
+                  shields
+================  ==========================================================
+
+Every strap runs the whole array length and can be fed from the pads at any
+point along it. Each is labelled once, at cell 15.
+
+Ports
+-----
+
+==========  =====================  ==============================================
+Port        Labelled on            Place
+==========  =====================  ==============================================
+OUTP        metal5                 OUTP bus, over the corridor
+OUTN        metal5                 OUTN bus, over the corridor
+PHA..PHBB   metal1                 top of each corridor feed, at the OUTN edge
+EN0..EN30   metal1                 top of each corridor feed, at the OUTN edge
+VDD         metal5                 lower VDD strap, cell 15
+VDDD        metal4                 VDDD band below the phase band, cell 15
+VSS         metal3                 supply zone A sheet, cell 15
+==========  =====================  ==============================================
+
+Checks
+------
+
+All figures below come from the extracted layout of this commit, in one run
+of ``signoff run signoff/pa_array.toml`` (DRC in the kit's KLayout deck and
+in Magic's full rules, LVS by Magic and netgen, capacitance extraction, the
+own rows at tt, ss and ff, and the planted fault). The run ended SIGNOFF
+PASS after 5 minutes (11.5 CPU minutes), its checks running side by side.
+
+==========================  ==============================================
+Check                       Result
+==========================  ==============================================
+DRC (KLayout deck, Magic)   0 errors, 178 s for the whole array
+LVS                         match, 31 cells, 1240 transistors as drawn
+Extraction                  118 s (``signoff extract`` alone: 1 min 45 s)
+Own rows (phase-load        3 corners in 196 s
+bench)
+Planted fault               caught by LVS, 102 s
+==========================  ==============================================
+
+The phase-load bench (benches/array_phase_load.sp) disables every cell,
+raises each phase line once from a 25 Ω source and integrates the charge it
+takes, wiring and NAND inputs together:
+
+=======  ========  ========  ========  ========  ================  ================
+Corner   PHA       PHAB      PHB       PHBB      PHA against PHAB  PHB against PHBB
+=======  ========  ========  ========  ========  ================  ================
+tt       0.943 pF  0.933 pF  0.876 pF  0.882 pF  1.04 %            0.62 %
+ss       0.943 pF  0.934 pF  0.877 pF  0.882 pF  1.01 %            0.59 %
+ff       0.938 pF  0.928 pF  0.872 pF  0.878 pF  1.09 %            0.68 %
+=======  ========  ========  ========  ========  ================  ================
+
+The own rows phase_pair_a and phase_pair_b hold each pair within 2 % of its
+mean, and array_area holds the drawn area under 0.5 mm².
+
+Extracted wiring capacitance, total of each net to every other net:
+
+==========================  =====================  =========================
+Net                         Extracted              Schematic estimate
+==========================  =====================  =========================
+PHA, PHAB                   745 fF, 739 fF         279 fF (9 fF a cell)
+PHB, PHBB                   679 fF, 681 fF         279 fF
+OUTP, OUTN                  2759 fF, 2760 fF       none
+switch node (each cell)     171 fF                 42 fF
+pull-up gate (each cell)    51 fF (gpa), 49 fF     8 fF
+pull-down gate (each cell)  34 fF (gna), 37 fF     4 fF
+EN0 (longest), EN15         287 fF, 94 fF          none
+==========================  =====================  =========================
+
+The switch node's 171 fF splits into 73 fF to its own output bus (in
+parallel with the slice, which is 1.53 pF), 48 fF to VDD and 36 fF to VSS
+(the switches' supply bars and spines under the bottom plate), and 14 fF to
+the gates. So 84 fF of each switch node is charged from the supply every
+cycle, twice the schematic's estimate.
+
+Each phase line carries about 0.9 pF in all, close to twice the 500 fF that
+pa_clkgen's output stages were sized for ("pa_clkgen: the two-phase clock
+generator", section Drivers and phase lines). Of the wiring, 315 fF to
+351 fF is to VDDD (the shields and the metal5 above) and 236 fF to 255 fF
+to VSS. With 22.4 Ω of line to the farthest tap and about
+0.47 pF on each half, the far cells lag the corridor by about 0.5 RC = 5 ps,
+a hand estimate from these figures that no simulation has checked yet.
+
+Wiring resistance for pa_core
+-----------------------------
+
+Extraction is capacitance only, so the resistance of the buses and straps is
+computed from the drawn geometry with the kit's typical sheet resistances
+(Magic extraction rules: metal1 and metal2 125 mΩ/sq, metal3 and metal4
+47 mΩ/sq, metal5 29 mΩ/sq). A strap of end-to-end resistance R that collects
+current evenly along its length dissipates as a lumped R/3 when fed from one
+end, R/12 when fed at the middle, and R/48 when fed at the two quarter
+points. These are estimates from the geometry, not from an extraction.
+
+=====  =======================================  ===========  ===========  ===========
+Net    Geometry along the row (1893 µm)         R end to     Fed at the   Fed at the
+                                                end          middle       quarters
+=====  =======================================  ===========  ===========  ===========
+OUTP   metal4 12 µm ∥ metal5 12 µm              2.83 Ω       0.236 Ω      0.059 Ω
+OUTN   as OUTP                                  2.83 Ω       0.236 Ω      0.059 Ω
+VDD    2 x metal5 78.2 µm                       0.35 Ω       0.029 Ω      0.007 Ω
+VSS    metal3, 111 µm without a break           0.80 Ω       0.067 Ω      0.017 Ω
+VDDD   metal5 35.8 µm ∥ metal4 5 µm ∥           1.29 Ω       0.107 Ω      0.027 Ω
+       metal3 shields 5 µm
+=====  =======================================  ===========  ===========  ===========
+
+For example, OUTP at 0.236 Ω against the 10 Ω that each side of the
+differential load presents costs about 2 % of the coil power if the bus is
+tied to its pads at the middle only, and 0.6 % with two taps.
+
+Inside each cell the switch spines add, per leg, 0.52 Ω (VDD spine, 8.4 µm
+of 2 µm metal2) plus 0.57 Ω (switch-node spine) to the pull-up path, and
+0.68 Ω plus 0.41 Ω to the pull-down path. A conducting pair of one pull-up
+and one pull-down therefore gains about 2.2 Ω per cell, 0.07 Ω for the
+array, against the 1.07 Ω of the switches themselves. The phase lines are
+1.41 Ω per cell pitch (2 µm of metal3).
+
+Planted fault
+-------------
+
+tests/faults/slice_off_bus.patch stops the metal4 link from the top plates
+of slice B 1 µm short of the OUTN bus, so every slice B floats. The
+configuration's fault entry rebuilds the layout with ``make layout`` and
+expects LVS to fail, which it does.
+
+Not done
+--------
+
+- The models configuration still simulates the schematic array. The
+  extracted netlist has not been simulated in any power bench, so no coil
+  power or efficiency figure comes from the extracted layout yet.
+- pa_cell lost its estimated wire loads, because LVS of the array refuses
+  ideal capacitors. The schematic runs of signoff/libwptdrive.toml are now
+  without them until the extracted array replaces the schematic one.
+- No resistance extraction has been run to check the estimates above.
+- The OUTN bus runs along the far edge of the array, not beside OUTP along
+  the pad side, because the cell is mirrored about the phase band. Its pads
+  must reach it round the array ends or through the top level.
+- pa_clkgen was sized for about half of the phase-line load drawn here.
+- Antenna rules and density are not checked. CI must run ``make layout``
+  before ``signoff run signoff/pa_array.toml``.
