@@ -1,9 +1,6 @@
-# pa_array: 31 bridge cells in one row, drawn from the kit's device generators
-#
-# Run from the project root:
-#   magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc -dnull -noconsole layout/pa_array.tcl
-# The environment variable CELLS (default 31) sets the number of cells and LAYOUT_DIR the output folder.
+# pa_array: 31 bridge cells in one row, drawn from the kit's device generators (make layout)
 
+# CELLS=1 draws a single cell for quick checks
 set cells 31
 if {[info exists env(CELLS)]} { set cells $env(CELLS) }
 set outdir build/layout
@@ -113,7 +110,6 @@ proc driver_row {devices x0 cy dir tracks rails} {
     # devices: list of {type w nf gate even odd body}
     # tracks: dict net -> y ; rails: dict net -> y
     set x $x0
-    set ends {}
     foreach dev $devices {
         lassign $dev type w nf gnet enet onet bnet
         set hx [expr {$nf*0.24 + 0.57}]
@@ -138,7 +134,6 @@ proc driver_row {devices x0 cy dir tracks rails} {
         set ry [expr {$cy - $dir*$hy}]
         riser $cx $ry $bnet $tracks $rails
         set x [expr {$cx + $hx + 1.0}]
-        lappend ends $x
     }
     return $x
 }
@@ -210,7 +205,6 @@ proc switch_leg {left right cy dir gy_left gy_right channel_left channel_right z
         }
 
         # gate out to the channel
-        set gend [expr {$cy - $dir*($hy - 0.0)}]
         vwire metal1 $gx [expr {$cy - $dir*(2.5 + 0.3)}] $gy
         via1 $gx $gy
         hwire metal2 $gy [expr {min($gx, $gxc) - 0.16}] [expr {max($gx, $gxc) + 0.16}] 0.4
