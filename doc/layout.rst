@@ -10,7 +10,7 @@ and the enables enter. The array is 1893 µm by 259 µm (0.491 mm²).
 
 .. image:: pa_array.png
 
-The picture shows cells 14 to 17 and the corridor. layout/plot.py draws it
+The picture shows cells 15 to 17 and the corridor. layout/plot.py draws it
 from the GDS (``make layout-png``).
 
 Floor plan of a cell
