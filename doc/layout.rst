@@ -239,9 +239,11 @@ Not done
 - The models configuration still simulates the schematic array. The
   extracted netlist has not been simulated in any power bench, so no coil
   power or efficiency figure comes from the extracted layout yet.
-- pa_cell lost its estimated wire loads, because LVS of the array refuses
-  ideal capacitors. The schematic runs of signoff/libwptdrive.toml are now
-  without them until the extracted array replaces the schematic one.
+- The schematic array is now 31 plain cells, without its estimated
+  phase-line and supply wiring, and pa_cell lost its estimated wire loads,
+  because LVS of the array refuses ideal capacitors. The schematic runs of
+  signoff/libwptdrive.toml are without both until the extracted array
+  replaces the schematic one.
 - No resistance extraction has been run to check the estimates above.
 - The OUTN bus runs along the far edge of the array, not beside OUTP along
   the pad side, because the cell is mirrored about the phase band. Its pads
