@@ -1,6 +1,4 @@
 pa_clkgen testbench
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-
 * Gate of one cell's NAND2, the phase line on the top of the stack, the other input tied high
 .subckt cell_gate in vcell
 XMN1 out in mid 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -39,7 +37,7 @@ Xright3 right2 right_end vcell line_five
 
 * Supplies
 * VDDD and VSS each come through a quarter of the bondwire model. The cells of the
-* array and the clock buffer have their own supply, so that clkgen_mw holds the block alone.
+* array have their own supply, so that clkgen_mw holds the block alone.
 Vsupply board 0 {vdd}
 Cboard board 0 100n
 Lvddd board vddd_bond 75p
@@ -48,10 +46,12 @@ Lvss 0 vss_bond 75p
 Rvss vss_bond VSS 7.5m
 Vcell vcell 0 {vdd}
 
-* Clock
-Vclock source 0 pulse(0 {vdd} 0 30p 30p 475p 1010p)
-Rsource source clock_in 50
-Xbuffer clock_in 0 0 vcell vcell CLK sky130_fd_sc_hd__clkbuf_4
+* Clock at the pin, 50% duty at VDD/2
+* A linear ramp of 100 ps is 60 ps from 20% to 80%, the middle of the pin contract.
+.param tedge=100p
+.param duty=0.5
+Vclock source 0 pulse(0 {vdd} 0 {tedge} {tedge} {duty*1010p - tedge} 1010p)
+Rsource source CLK 50
 
 Xdut CLK PHA PHAB PHB PHBB VDDD VSS pa_clkgen
 
@@ -68,7 +68,7 @@ tran 1p 8.5n 0 2p
 * Three periods, each from a rising edge of the CLK pin after the fourth period.
 * The edges of each period are found in order, each after the one before it, so
 * the figures hold for any block delay under one period. delay_ps is taken from
-* the CLK pin, at the output of the clock buffer.
+* the CLK pin.
 let period = 1010p
 let quarter = period / 4
 let half = v(board)[0] / 2
@@ -124,6 +124,13 @@ let supply_current = 1
 meas tran supply_current avg i(Vsupply) from=$&power_from to=$&power_to > /dev/null
 let found = found * (supply_current lt 0)
 
+* CLK edge at the pin, 20% to 80%
+let pin_low = -1
+let pin_high = -1
+meas tran pin_low when v(CLK)=$&low rise=1 td=$&power_from > /dev/null
+meas tran pin_high when v(CLK)=$&high rise=1 td=$&power_from > /dev/null
+let found = found * (pin_low gt 0) * (pin_high gt 0)
+
 if found = 0
   echo "Error: a measure of the clkgen bench found no edge"
   quit 1
@@ -146,9 +153,10 @@ let compl_skew_ps = (skew_ab + skew_bb + abs(skew_ab - skew_bb)) / 2 * 1e12
 
 let delay_ps = ((a_rise1 - clock_rise1) + (a_rise2 - clock_rise2) + (a_rise3 - clock_rise3)) / 3 * 1e12
 let clkgen_mw = -supply_current * v(board)[0] * 1e3
+let pin_edge_ps = (pin_high - pin_low) * 1e12
 let edge_ps = ((far_high1 - far_low1) + (far_high2 - far_low2) + (far_high3 - far_low3)) / 3 * 1e12
 
 print duty_skew_ps duty_skew_abs_ps nonoverlap_ab_ps nonoverlap_ba_ps
-print compl_skew_ps delay_ps clkgen_mw edge_ps
+print compl_skew_ps delay_ps clkgen_mw edge_ps pin_edge_ps
 .endc
 .end

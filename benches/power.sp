@@ -2,9 +2,16 @@ power: coil power, efficiency and supply power at full code
 .include benches/harness.inc
 .param code=31
 
+* kit pad diodes at 1 mA, for the diode drop at the corner's temperature
+IDROPB 0 drop_bottom 1m
+XDROPB drop_bottom 0 sky130_fd_pr__diode_pw2nd_05v5 area=200 perim=60
+IDROPT 0 drop_top 1m
+XDROPT drop_top 0 sky130_fd_pr__diode_pd2nw_05v5 area=200 perim=60
+
 .control
 set num_threads=1
 save i(vcoil) i(vbrd) i(vsvdd) i(vsvddd) v(brd) v(outp) v(outn) v(vddp) v(vssp) v(vdddp) i(vdnp) i(vdpp) i(vdnn) i(vdpn)
+save v(drop_bottom) v(drop_top)
 save v(xcore.xarray.x0.swa) v(xcore.xarray.x0.swb) v(xcore.xarray.x30.swa) v(xcore.xarray.x30.swb)
 tran 1p 16.16n 0 10p
 
@@ -71,6 +78,25 @@ let vddd_dev = vecmax(abs(v(vdddp)[f1,last] - v(vssp)[f1,last] - vd))
 let supply_excursion_mv = max(vdd_dev, vddd_dev)*1e3
 let diode_ma = max(max(vecmax(abs(i(vdnp)[a1,b1])), vecmax(abs(i(vdpp)[a1,b1]))), max(vecmax(abs(i(vdnn)[a1,b1])), vecmax(abs(i(vdpn)[a1,b1]))))*1e3
 
+* pad rule: VDD/2 plus and minus half the peak-to-peak of each pad, within a diode drop of
+* each rail, the drop taken at 1 mA. Positive when met.
+let drop_bottom_v = v(drop_bottom)[0]
+let drop_top_v = v(drop_top)[0]
+let swing_p = vecmax(v(outp)[a1,b1]) - vecmin(v(outp)[a1,b1])
+let swing_n = vecmax(v(outn)[a1,b1]) - vecmin(v(outn)[a1,b1])
+let half_swing = max(swing_p, swing_n)/2
+let pad_margin_v = min(vd/2 + drop_top_v - half_swing, vd/2 + drop_bottom_v - half_swing)
+
+* pad mean drift per period, from period 4 to the last, the worse pad
+let m0 = 3*n
+let m1 = 4*n - 1
+let periods = (a1 - m0)/n
+let drift_p = (mean(v(outp)[a1,b1]) - mean(v(outp)[m0,m1]))/periods
+let drift_n = (mean(v(outn)[a1,b1]) - mean(v(outn)[m0,m1]))/periods
+let worse_p = abs(drift_p) gt abs(drift_n)
+let pad_drift_mv = (worse_p*drift_p + (1 - worse_p)*drift_n)*1e3
+let pad_mean_v = (mean(v(outp)[a1,b1]) + mean(v(outn)[a1,b1]))/2
+
 echo "coil_dbm = $&coil_dbm"
 echo "settle_db = $&settle_db"
 echo "supply_mw = $&supply_mw"
@@ -86,5 +112,11 @@ echo "sw_fall_ps = $sw_fall_ps"
 echo "supply_excursion_mv = $&supply_excursion_mv"
 echo "diode_ma = $&diode_ma"
 echo "first_edge_ps = $first_edge_ps"
+echo "pad_margin_v = $&pad_margin_v"
+echo "pad_drift_mv = $&pad_drift_mv"
+echo "pad_mean_v = $&pad_mean_v"
+echo "pad_half_swing_v = $&half_swing"
+echo "drop_top_v = $&drop_top_v"
+echo "drop_bottom_v = $&drop_bottom_v"
 .endc
 .end

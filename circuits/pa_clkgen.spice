@@ -6,18 +6,17 @@
 
 * Split
 * Both halves end on a falling edge into identical buffers, which keeps the skew flat over
-* corners. The four split devices are trimmed at tt, ss and ff together with the kit clock
-* buffer that drives CLK (sky130_fd_sc_hd__clkbuf_4, no wire), whose output is high about
-* 11 ps longer than low. A change of 0.02 um in the split moves the skew by about 0.3 ps,
-* and every fF added on CLK by about -0.9 ps, so the buffer must sit at the CLK pin.
-* pulls inv_out down on the rising clock; trimmed against the pass gate
-XSPLIT_INV_N inv_out CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2.03 l=0.15 nf=1 ad=0.5887 as=0.5887 pd=4.64 ps=4.64
-* trimmed with the nfet; sets its input threshold and the clock buffer's load
-XSPLIT_INV_P inv_out CLK VDDD VDDD sky130_fd_pr__pfet_01v8 w=4.27 l=0.15 nf=1 ad=1.2383 as=1.2383 pd=9.12 ps=9.12
-* carries the falling clock; trimmed so that it lands with the inverter
-XSPLIT_PASS_N pass_out VDDD CLK VSS sky130_fd_pr__nfet_01v8 w=3.82 l=0.15 nf=1 ad=1.1078 as=1.1078 pd=8.22 ps=8.22
-* trimmed with the nfet; a wide pfet keeps the pass gate on through the whole swing
-XSPLIT_PASS_P pass_out VSS CLK VDDD sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78
+* corners. The four split devices are trimmed at tt, ss and ff for a 50% clock at the pin
+* with 60 ps edges (20% to 80%), the middle of the pin contract. The pass gate sets the
+* trim: 0.01 um on its nfet moves the skew by about 1 ps at tt and 1.5 ps at ss.
+* pulls inv_out down on the rising clock; narrow, so that the inverter switches near VDD/2
+XSPLIT_INV_N inv_out CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* sets the inverter threshold, which keeps the skew within 1 ps from 40 ps to 80 ps edges at tt
+XSPLIT_INV_P inv_out CLK VDDD VDDD sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+* carries the falling clock; its width makes the pass path as slow as the inverter
+XSPLIT_PASS_N pass_out VDDD CLK VSS sky130_fd_pr__nfet_01v8 w=0.74 l=0.15 nf=1 ad=0.2146 as=0.2146 pd=2.06 ps=2.06
+* carries the top of the falling clock; its width sets ss against ff
+XSPLIT_PASS_P pass_out VSS CLK VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Split buffers
 * same as XPASS_BUF1 so that both halves see one load

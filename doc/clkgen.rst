@@ -10,7 +10,7 @@ leg B low, and PHB does the opposite. The block is 44 transistors
 ======  =========  ==================================================
 Port    Direction  Use
 ======  =========  ==================================================
-CLK     in         clock from a kit clkbuf_4 placed at the pin
+CLK     in         host clock at the pin (README, CLK pin)
 PHA     out        phase A line, high while leg A is high
 PHAB    out        complement of PHA
 PHB     out        phase B line, high while leg B is high
@@ -42,14 +42,23 @@ directly, the NAND's pfet answered the slow pass-gate edge much later than
 the sharp inverter edge, and the best sizing we found still left 18 ps of skew
 between ss and ff.
 
-The split is trimmed together with the kit clock buffer that drives CLK. At
-this load the buffer's output is high 7 to 12 ps longer than it is low, and
-the split cancels that. Note that the block is therefore not balanced against
-an ideal clock: with an ideal 50% clock of 60 ps edges it gives about -25 ps.
-The trim is also sensitive to the load on CLK, about -0.9 ps of skew per fF at
-tt and up to -1.5 ps per fF at ss, because the buffer's duty moves with its load.
-The clock buffer must sit at the CLK pin, and any wire between them must be
-included in the bench before the split is trimmed again.
+The split is trimmed for the clock that the host must deliver at the pin: 50%
+duty at VDD/2 and 60 ps edges from 20% to 80%, the middle of the 40 ps to
+80 ps that the pin allows. Nothing else sits between the host and the split,
+so the trim holds for any host that meets the pin contract.
+
+Two things set the trim. The pass gate's nfet sets the delay of the falling
+path against the inverter, and 0.01 um on it moves the skew by about 1 ps at
+tt and 1.5 ps at ss. The inverter's threshold sets how much the skew moves
+with the edge rate, because the rising clock triggers the inverter at its
+threshold and the falling clock the pass-gate buffer at its own. A narrow
+inverter nfet (1.2 um against 4.8 um of pfet) puts the threshold where the
+skew moves by under 1 ps from 40 ps to 80 ps edges at tt. The pass gate's
+pfet sets ss against ff.
+
+The first cut was trimmed against a kit sky130_fd_sc_hd__clkbuf_4 at the pin,
+whose output is high 7 to 12 ps longer than low. With the pin clock above that
+trim gave -22.8 ps at tt, so the split was trimmed again.
 
 NAND pair and non-overlap
 -------------------------

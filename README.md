@@ -34,6 +34,23 @@ coil are bench models (doc/benches.rst).
 | pa_core | circuits/pa_core.spice | CLK EN0..EN30 OUTP OUTN VDD VDDD VSS |
 | pa_ctrl | rtl/pa_ctrl.sv | clk rst_n code[4:0] en[30:0] settled |
 
+## CLK pin
+
+The host drives CLK straight into pa_clkgen, whose split is trimmed for an
+ideal clock at the pin. The pin must see:
+
+| Parameter | Min | Max | Notes |
+|---|---|---|---|
+| Frequency | 990 MHz | 990 MHz | period 1010 ps |
+| Duty cycle | 49.5 % | 50.5 % | at VDD/2 |
+| Rise and fall time, 20 % to 80 % | 40 ps | 80 ps | at the pin |
+| Swing | 0 V | VDD | from the macro's own supply level |
+
+Every bench drives CLK from a pulse source with 60 ps edges (20 % to 80 %)
+behind 50 ohm, straight at the pin, and the harmonic bench runs each sample at
+49.5 % and at 50.5 % duty. A duty error at the pin goes one for one into the
+bridge, so 0.5 % already uses about a third of the second-harmonic budget.
+
 ## Results
 
 All figures come from the schematic (no layout is drawn yet) and from one
