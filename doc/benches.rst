@@ -7,14 +7,23 @@ macro between the models of its surroundings:
 * the board supply at the corner's vdd with 100 nF, feeding VDD, VDDD and VSS
   through four bondwires each (0.3 nH and 0.03 ohm a wire), and 10 pF from the
   die to the board ground,
-* CLK from a 1010 ps pulse with 30 ps edges behind 50 ohm, through a kit
-  sky130_fd_sc_hd__clkbuf_4 at the pin, powered from a separate host supply,
+* CLK straight at the pin from a 1010 ps pulse behind 50 ohm, with linear
+  ramps of 100 ps (60 ps from 20% to 80%, the middle of the pin contract in
+  the README) and 50% duty unless the bench sets another,
 * each EN from a kit sky130_fd_sc_hd__buf_2, high for cells below the code,
-* a 0.5 pF pad on each output with ESD diodes (kit pw2nd and pd2nw diodes of
-  200 um2, 1 ohm in series) to VDD and VSS, the diode currents sensed,
+* a 0.5 pF pad on each output with ESD diodes of 200 um2 to VDD and VSS, 1 ohm
+  in series with each and the diode currents sensed,
 * two bondwires an output (0.7 nH and 0.06 ohm together),
 * the L-match with Q 500 (Cb 25.8 pF with 12.5 mohm, Ca 3.08 pF with
   0.104 ohm) and the coil (1.77 ohm and 9.3 nH), its current sensed by VCOIL.
+
+The ESD diodes are bench parts. They use the kit's pw2nd_05v5 and pd2nw_05v5
+cards (benches/esd.inc) with one change: the kit's series resistance, which
+the area scaling makes a few picohm, is left out. With it, ngspice resolves
+the diode current only to about 30 uA, and a pad that only capacitors and the
+bias reach gains charge at every edge (doc/failures). Every other parameter,
+the corner factors and the temperature terms are the kit's, and the pad bench
+prints how closely the two agree.
 
 Coil power is the fundamental of the coil current over one whole period,
 taken from a 1 ps resampling of the run, times 1.77 ohm. Supply power is the
@@ -29,10 +38,11 @@ from rest needs hundreds of periods. Each bench therefore starts at the state
 the network has in steady operation.
 
 At t = 0 the operating point holds the bridge in its B-high state (CLK low),
-and the first bridge edge comes after the clock buffer, pa_clkgen and the cell
-drivers, 752 ps later at tt. We take the steady state just before a B-to-A
-edge from the linear model in ``wptdrive/network.py`` and carry it back over
-the 752 ps that the bridge holds B-high. The operating point then sets it:
+and the first CLK edge starts at 180 ps. The first bridge edge comes after
+pa_clkgen and the cell drivers, 836 ps after t = 0 at tt. We take the steady
+state just before a B-to-A edge from the linear model in
+``wptdrive/network.py`` and carry it back over the 836 ps that the bridge
+holds B-high. The operating point then sets it:
 
 * .ic on OUTP and OUTN, so that the slices between the driven switch nodes and
   the pads carry their voltage,
@@ -44,14 +54,31 @@ the 752 ps that the bridge holds B-high. The operating point then sets it:
 
 The block of parameters in the harness is written by
 ``python3 scripts/steady_start.py`` (``make steady``), with the first-edge
-time and source resistance of each corner. The deck knows its corner only by
+time and source resistance of each corner. The first edge depends a little on
+the start itself, because the load current slews the switch nodes in the dead
+time, so the times below were taken from the power bench
+(``first_edge_ps``) until the start they gave reproduced them within 15 ps:
+
+======  ==========  ==========================================
+Corner  First edge  Power run that measured it (16 periods)
+======  ==========  ==========================================
+tt      836 ps      tt, 27 C, start for 821 ps
+ss      993 ps      ss, 85 C, start for 982 ps
+ff      660 ps      ff, -40 C, start for 743 ps
+======  ==========  ==========================================
+
+The CLK source starts at 180 ps rather than at once, because a start at
+20 ps put both pads 0.1 V past the rails at t = 0 and the first time step
+failed ("timestep too small" at 43 fs), with kit and bench diodes alike. The deck knows its corner only by
 vdd. The amplitude scales with the code and the corner's vdd, and with the
 source resistance Rs(n) of the code.
 
 Below full code the switch nodes slew with less load current, so the first
-edge comes later (801 ps at code 10 against 752 ps at code 31, tt). The
+edge comes later (801 ps at code 10 against 752 ps at code 31, tt, measured
+with the kit clock buffer that the first cut had in front of CLK). The
 generator fits each state as a quadratic in that delay, and the deck moves
-the delay by 2.33 ps for each disabled cell.
+the delay by 2.33 ps for each disabled cell. That slope was not measured again
+with CLK at the pin.
 
 The start is not exact, because the bridge is not the ideal square-wave source
 of the model. At tt the coil power of the first periods lies within 0.4 dB of
@@ -71,10 +98,35 @@ Bench      Periods      Figures
 =========  ===========  =============================================
 power      16           coil_dbm, efficiency_pct, supply_mw, settle_db,
                         bridge_mw, driver_mw, pads, slices, VDS, edges,
-                        supply excursion, diode current
+                        supply excursion, diode current, pad_margin_v,
+                        pad_drift_mv, first_edge_ps
 off        5            coil_dbm at code 0
 steps      2 x 16       step_db from code-1 to code, settle_db
 harmonic   2 x 6        h2_dbc, the worse of 49.5% and 50.5% CLK duty
 trim       3 x 16       trimmed_dbm (command, wptdrive/trim.py)
 clkgen     8            duty_skew_ps and the block's timing
+pad        40           one pad's mean drift, kit against bench diodes
 =========  ===========  =============================================
+
+Pads
+----
+
+A pad's DC level moves only through the bias, with a time constant of about
+150 ns, so a 16-period run cannot show it settled. The pad rule is therefore
+judged from the AC swing, which settles within a few periods. The power bench
+takes the peak-to-peak of each pad over the last period, and requires that
+VDD/2 plus and minus half of it stays within a diode drop of each rail. The
+drop is the forward voltage of a kit diode at 1 mA, from a separate kit
+pw2nd and pd2nw diode in the same deck, so it follows the corner's
+temperature. ``pad_margin_v`` is the smallest of the four margins (two pads,
+two rails) and is positive when the rule is met.
+
+The bench also prints ``pad_drift_mv``, the change of the worse pad's mean
+per period from period 4 to the last. It includes the start's own error,
+which moves charge between Ca, Cb and the slices in the first periods, so it
+is a check on the start as much as on the pads.
+
+The mean current of a diode over a period is what it conducts. Its peaks, 11
+to 16 mA in the power runs, are the displacement current of the junction,
+which the sensed current includes, so ``diode_ma`` is a figure for the
+datasheet and not a sign of conduction.

@@ -112,8 +112,9 @@ Measured figures
 ----------------
 
 The figures below come from the schematic with the block's bench, which
-drives CLK from a kit clkbuf_4 and loads each line with 31 RC segments and
-NAND2 gates. Each corner was run as::
+drives CLK at the pin from a pulse source with 60 ps edges (20% to 80%)
+behind 50 ohm and loads each line with 31 RC segments and NAND2 gates. Each
+corner was run as::
 
     signoff sim signoff/libwptdrive.toml clkgen --corner tt
 
@@ -122,28 +123,40 @@ with ``--corner ss`` and ``--corner ff`` for the other two.
 ==================  ========  ========  ========
 Figure              tt        ss        ff
 ==================  ========  ========  ========
-duty_skew_ps        -0.65     0.53      0.41
-nonoverlap_ab_ps    39.5      59.2      24.9
-nonoverlap_ba_ps    39.3      59.0      24.6
-compl_skew_ps       6.2       9.2       6.5
-delay_ps            389       542       279
-clkgen_mw           9.75      7.89      11.75
-edge_ps             56.5      72.5      45.1
+duty_skew_ps        -0.85     0.80      0.43
+nonoverlap_ab_ps    39.5      59.7      25.0
+nonoverlap_ba_ps    39.5      59.8      25.0
+compl_skew_ps       5.4       8.5       5.3
+delay_ps            406       553       296
+clkgen_mw           11.87     9.57      14.35
+edge_ps             76.2      94.8      66.7
+pin_edge_ps         60.2      60.2      60.2
 ==================  ========  ========  ========
 
-Mismatch was run once at tt with ``--samples 16``. duty_skew_ps then ranges
-from -35.2 to +31.9 ps (sigma 18.2 ps), while the other figures hardly move.
-Almost all of this comes from the kit clock buffer, whose small devices change
-its own duty from sample to sample. With an ideal clock in its place, the
-same 16 samples spread the block's skew by a sigma of only 2.3 ps. A skew of
-20 ps already gives about -24 dBc of second harmonic at the bridge, so the
-clock buffer will need larger devices or a duty-cycle correction before the
-second-harmonic row can hold over mismatch.
+The same bench at 40 ps and 80 ps edges (``--at tedge=67p,133p``) gives a
+skew of -0.82 ps and -0.04 ps at tt, 2.49 ps and 0.42 ps at ss, and -0.97 ps
+and 3.48 ps at ff, so the skew stays within 3.5 ps over the edges that the pin
+allows.
+
+The slower pin edge costs power and edge rate further down. With the kit
+clock buffer in front, which gave CLK sharp edges, the block took 9.75 mW at
+tt and the far line edge was 56.5 ps. The split and its first buffers now
+carry crowbar current through each 100 ps ramp.
+
+Mismatch was run once at tt outside CI, with the bench's deck as signoff
+writes it and the kit's mismatch switch on for seeds 1 to 16. duty_skew_ps
+then ranges from -8.2 to +13.6 ps (sigma 6.4 ps). The first cut's split, with
+an ideal clock, spread by a sigma of 2.3 ps. The narrow pass gate and inverter
+nfet that balance the split for the pin clock give slow edges at the split
+outputs, so the thresholds of the small buffers behind them turn their
+mismatch into skew. A skew of 6 ps is 0.3% of duty at the bridge, and the
+second-harmonic row needs the split to spread less (doc/failures).
 
 Power
 -----
 
-The block takes 9.75 mW at tt, including the charging of the four lines. The
+The block takes 11.9 mW at tt, including the charging of the four lines. The
 lines alone take about 6.4 mW (4 x 0.5 pF x 1.8 V squared x 0.99 GHz), so the
 6 mW target for the block cannot be met with this line load. The rest is the
-taper and the short-circuit current of the drivers.
+taper, the short-circuit current of the drivers, and that of the split through
+the 100 ps ramps of the pin clock.

@@ -19,10 +19,34 @@ One steps run (code 26, tt) still stopped at 4.8 ns on the VSS pin, where the
 10 pF from the die to the board ground had no resistance. With 1 ohm of
 substrate and die-attach resistance in series it ran through, as did gear
 with maxord=2 and reltol=2e-3; we kept the resistor, which is the better model.
-In the 16-period steps run the same code still stops, at 4.82 ns on OUTN, and
-it is not mended. On that one deck maxord=2 stopped at 6.3 ns instead, while
-rshunt=1e12 and gmin=1e-11 each carried it through. With rshunt=1e12 on every
-run, though, the whole sign-off run stalled in three other places (the ss
-power run, the ss trim and the steps at code 27), so we went back to gear
-alone. The stall at code 26 stands in signoff/pending under code_steps and
-steps_settled.
+In the 16-period steps run the same code still stopped, at 4.82 ns on OUTN,
+and a 40-period power run at tt slowed to sub-picosecond steps after 34 ns,
+where the pads began to clamp. Wider tolerances (rshunt=1e12, gmin=1e-11)
+carried one deck through and stalled others.
+
+Cause of the remaining stalls: the kit ESD diodes. Their series resistance of
+a few picohm sits on an internal node that leaves the diode current resolved
+to only about 30 uA, so Newton cannot settle the pad nodes once the junction
+currents are large, and the same error pumps charge onto the pads until they
+clamp (09-kit-diode-charge.rst). On its own a kit diode already fails: its
+operating point is singular at 1 uA, and a ramp into it stops with "timestep
+too small".
+
+Fix: the bench diodes without that resistance (benches/esd.inc), with
+signoff's default tolerances and gear as before. With CLK at the pin, on the
+schematic at tt, the same decks were run with each kind of diode:
+
+=======================  =================================  ========================
+Run                      Kit diodes                         Bench diodes
+=======================  =================================  ========================
+steps, code 26,          first run done, second not done    both done in about
+2 x 16 periods           after 15 CPU minutes, stopped      3.5 minutes, 0.337 dB
+power, 40 periods        not run again                      done in about 4.5
+                                                            minutes, no clamping,
+                                                            pad mean 0.901 V
+=======================  =================================  ========================
+
+A start that put both pads 0.1 V past the rails at t = 0 also failed at the
+first time step (43 fs), with either kind of diode. The benches now start the
+CLK source at 180 ps, which moves the start away from the pads' extremes
+(doc/benches.rst).

@@ -53,46 +53,56 @@ bridge, so 0.5 % already uses about a third of the second-harmonic budget.
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet) and from one
-run of `.ci/run` on a clean clone, with the circuits, benches and configuration
-of this commit (`signoff run signoff/libwptdrive.toml`, which ended SIGNOFF
-OPEN). Corners: tt (1.8 V,
-27 °C), ss (1.62 V, 85 °C, high R and C), ff (1.98 V, -40 °C, low R and C).
+All figures come from the schematic (no layout is drawn yet). Corners: tt
+(1.8 V, 27 °C), ss (1.62 V, 85 °C, high R and C), ff (1.98 V, -40 °C, low R
+and C). The rows of the power, clkgen and harmonic benches, and code 26 of the
+steps bench, come from single runs of each bench with this commit
+(`signoff sim signoff/libwptdrive.toml BENCH --corner C`), with CLK at the pin
+and the bench ESD diodes. The off, trim, steps and logic rows come from one
+earlier run of `.ci/run` on a clean clone, with the kit clock buffer in front
+of CLK and the kit ESD diodes, and were not run again.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| coil_power, function_typical (power bench) | ≥ 18 dBm, ≥ 20 dBm at tt | 20.34 dBm | 19.19 dBm | 21.38 dBm | met |
-| efficiency (power bench) | ≥ 40 % | 40.3 % | 41.4 % | 41.2 % | met |
-| efficiency_typical (stretch) | ≥ 50 % | 40.3 % | | | missed, gates nothing |
-| supply_power (power bench) | ≤ 300 mW at tt | 268 mW | 200 mW | 334 mW | met |
-| function_off (off bench, code 0) | ≤ -30 dBm | -86.9 dBm | -87.0 dBm | -86.9 dBm | met |
-| trimmed_power (trim command) | 15.5 to 16.5 dBm | 16.14 dBm (code 19) | 15.81 dBm (code 21) | 15.79 dBm (code 16) | met |
-| code_steps (steps bench, codes 9 to 31) | ≥ 0.05 dB | 0.27 dB to 1.01 dB | | | pending: no value at codes 26 and 27 (solver stall) |
-| second_harmonic (harmonic bench, 16 samples) | ≤ -26 dBc | -17.9 dBc worst, -28.2 dBc best | | | pending |
-| logic_bench, logic_reset (Icarus) | 0 | 0, 0 | | | met |
+| coil_power, function_typical (power bench) | ≥ 18 dBm, ≥ 20 dBm at tt | 20.33 dBm | 19.13 dBm | 21.33 dBm | met |
+| efficiency (power bench) | ≥ 40 % | 39.90 % | 40.15 % | 40.21 % | pending at tt (40.58 % after 40 periods) |
+| efficiency_typical (stretch) | ≥ 50 % | 39.90 % | | | missed, gates nothing |
+| supply_power (power bench) | ≤ 300 mW at tt | 270 mW | 204 mW | 338 mW | met |
+| function_off (off bench, code 0, earlier run) | ≤ -30 dBm | -86.9 dBm | -87.0 dBm | -86.9 dBm | met |
+| trimmed_power (trim command, earlier run) | 15.5 to 16.5 dBm | 16.14 dBm (code 19) | 15.81 dBm (code 21) | 15.79 dBm (code 16) | met |
+| code_steps (steps bench, codes 9 to 31) | ≥ 0.05 dB | 0.27 dB to 1.01 dB (earlier run), 0.337 dB at code 26 | | | pending: code 27 not run again |
+| second_harmonic (harmonic bench, 16 samples) | ≤ -26 dBc | -21.5 dBc worst, -27.3 dBc best, 12 of 16 over | | | pending |
+| logic_bench, logic_reset (Icarus, earlier run) | 0 | 0, 0 | | | met |
 | model_code_steps, model_agreement | | | | | pending: model not built |
 | flow_violations, slack_slow, slack_fast | | | | | pending: flow not built |
-| clkgen_duty_skew (own row, clkgen bench) | ≤ 2 ps | 0.44 ps | 0.08 ps | 0.34 ps | met |
-| power_settled (own row) | ≤ 0.01 dB | 0.0009 dB | 0.0145 dB | 0.0066 dB | pending at ss |
-| steps_settled (own row, codes 9 to 31) | ≤ 0.01 dB | up to 0.029 dB | | | pending |
-| trim_settled (own row) | ≤ 0.01 dB | 0.011 dB | 0.034 dB | 0.041 dB | pending |
-| pad_diode_hot (own row, ff at 85 °C) | ≤ 1 mA | | | 13.95 mA | pending |
+| clkgen_duty_skew (own row, clkgen bench) | ≤ 2 ps | 0.85 ps | 0.80 ps | 0.43 ps | met |
+| power_settled (own row) | ≤ 0.01 dB | 0.0026 dB | 0.0081 dB | 0.0011 dB | met |
+| steps_settled (own row, codes 9 to 31) | ≤ 0.01 dB | up to 0.029 dB (earlier run), 0.0146 dB at code 26 | | | pending |
+| trim_settled (own row, earlier run) | ≤ 0.01 dB | 0.011 dB | 0.034 dB | 0.041 dB | pending |
+| pad_margin (own row, power bench) | ≥ 0 V | 0.366 V | 0.388 V | 0.341 V | met |
+| pad_margin_hot (own row, ff at 85 °C) | ≥ 0 V | | | 0.200 V | met |
 
 Figures that the datasheet will need, from the same power runs at full code:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Supply power from VDD (bridge) | 143 mW | 101 mW | 179 mW |
-| Supply power from VDDD (drivers, clock generator) | 125 mW | 99 mW | 154 mW |
-| Pad voltage, lowest and highest | -0.10 V, 2.42 V | -0.18 V, 2.18 V | -0.26 V, 2.66 V |
-| Peak pad ESD diode current | 12.4 mA | 10.4 mA | 14.2 mA |
-| Worst slice voltage (cells 0 and 30, all enabled) | 0.64 V | 0.61 V | 0.68 V |
-| Worst switch VDS (cell 0, from the pins) | 1.88 V | 1.63 V | 2.07 V |
-| Switch-node rise and fall, 20 % to 80 % | 51 ps, 22 ps | 100 ps, 32 ps | 26 ps, 17 ps |
-| Worst supply excursion after the first period | 266 mV | 403 mV | 213 mV |
+| Supply power from VDD (bridge) | 145 mW | 105 mW | 184 mW |
+| Supply power from VDDD (drivers, clock generator) | 125 mW | 99 mW | 153 mW |
+| Pad voltage, lowest and highest | -0.35 V, 2.17 V | -0.37 V, 1.98 V | -0.45 V, 2.51 V |
+| Kit diode drop at 1 mA, bottom and top | 0.722 V, 0.850 V | 0.640 V, 0.703 V | 0.807 V, 0.979 V |
+| Peak pad ESD diode current (junction displacement) | 14.2 mA | 11.1 mA | 15.5 mA |
+| Worst slice voltage (cells 0 and 30, all enabled) | 0.39 V | 0.41 V | 0.55 V |
+| Worst switch VDS (cell 0, from the pins) | 1.89 V | 1.62 V | 2.08 V |
+| Switch-node rise and fall, 20 % to 80 % | 56 ps, 23 ps | 94 ps, 34 ps | 25 ps, 17 ps |
+| Worst supply excursion after the first period | 329 mV | 366 mV | 268 mV |
+
+Note that the supply power has not settled after the 16 periods of the power
+bench, although the coil power has. A 40-period run at tt gave 265 mW and
+40.58 % against 270 mW and 39.90 % after 16 periods, with the coil power
+within 0.01 dB.
 
 The kit's MIM model is valid up to 5.0 V across a slice, and its 1.8 V
-transistor models up to 1.95 V, which the worst VDS at ff exceeds by 0.12 V.
+transistor models up to 1.95 V, which the worst VDS at ff exceeds by 0.13 V.
 The slice voltage above is at full code, where no cell is disabled. A disabled
 slice sits at -VDD/2 plus the pad swing, so it reaches about 2.5 V; no bench
 prints it yet.
