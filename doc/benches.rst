@@ -126,7 +126,49 @@ per period from period 4 to the last. It includes the start's own error,
 which moves charge between Ca, Cb and the slices in the first periods, so it
 is a check on the start as much as on the pads.
 
+The pad bench (``benches/pad.sp``) holds two copies of one pad, 0.5 pF and
+pa_bias, driven through 48 pF by a 990 MHz sine from -0.35 V to 2.15 V at tt,
+one with the kit diodes and one with the bench diodes. It prints the drift of
+each pad mean over 40 periods, and the match of the bench diodes to the kit's
+in capacitance (-2 V to 0.3 V) and in forward voltage at 1 mA:
+
+======  ================  ================  ==========  ==========
+Corner  Kit pad mean,     Bench pad mean,   C-V         Forward
+        drift             drift             difference  voltage
+                                                        difference
+======  ================  ================  ==========  ==========
+tt      0.945 V, +0.39    0.899 V, +0.010   0.69%       0.89 mV
+ss      0.775 V, -0.28    0.810 V, +0.013   0.94%       0.39 mV
+ff      0.985 V, -0.09    0.989 V, +0.014   0.59%       0.48 mV
+======  ================  ================  ==========  ==========
+
+Drifts are in mV a period. The bias sets VDD/2, which the bench copy holds
+at every corner.
+
 The mean current of a diode over a period is what it conducts. Its peaks, 11
 to 16 mA in the power runs, are the displacement current of the junction,
 which the sensed current includes, so ``diode_ma`` is a figure for the
 datasheet and not a sign of conduction.
+
+Long runs
+---------
+
+One long power run per corner was made outside CI, at full code from the
+steady start, to see where the pads settle. Each is the power bench's deck as
+signoff writes it for that corner, run by ngspice with the transient
+lengthened to 150 periods (151.5 ns, about one bias time constant):
+
+======  ==========  ==========  ===========  ==========  =============
+Corner  Coil power  Efficiency  Pad mean,    Pad range   Pad margin,
+                                last period              last period
+======  ==========  ==========  ===========  ==========  =============
+tt      20.32 dBm   40.58%      0.901 V      -0.34 V to  0.368 V
+                                             2.17 V
+======  ==========  ==========  ===========  ==========  =============
+
+At tt the pad mean ends within 1 mV of VDD/2, and the mean drift from period
+4 to 150 is -0.31 mV a period, so the -3.8 mV a period that the 16-period run
+prints is the start settling, not a pad that walks. The pad margin of the
+16-period run (0.366 V) holds. The efficiency is 0.7% above the 16-period
+figure, because the supply power is still falling after 16 periods (270 mW,
+then 265 mW from 40 periods on).

@@ -36,20 +36,22 @@ coil are bench models (doc/benches.rst).
 
 ## CLK pin
 
-The host drives CLK straight into pa_clkgen, whose split is trimmed for an
-ideal clock at the pin. The pin must see:
+The host drives CLK straight into pa_clkgen, whose split is trimmed for a
+50 % clock with 60 ps edges at the pin. The pin must see:
 
 | Parameter | Min | Max | Notes |
 |---|---|---|---|
 | Frequency | 990 MHz | 990 MHz | period 1010 ps |
 | Duty cycle | 49.5 % | 50.5 % | at VDD/2 |
 | Rise and fall time, 20 % to 80 % | 40 ps | 80 ps | at the pin |
-| Swing | 0 V | VDD | from the macro's own supply level |
+| Low and high level | 0 V | VDD | VDD of the macro (VDDD) |
 
 Every bench drives CLK from a pulse source with 60 ps edges (20 % to 80 %)
 behind 50 ohm, straight at the pin, and the harmonic bench runs each sample at
 49.5 % and at 50.5 % duty. A duty error at the pin goes one for one into the
-bridge, so 0.5 % already uses about a third of the second-harmonic budget.
+phases, so 0.5 % already uses about a third of the second-harmonic budget.
+Over the edges allowed, the split's own skew stays within 3.5 ps at every
+corner (doc/clkgen.rst).
 
 ## Results
 
