@@ -164,11 +164,20 @@ Corner  Coil power  Efficiency  Pad mean,    Pad range   Pad margin,
 ======  ==========  ==========  ===========  ==========  =============
 tt      20.32 dBm   40.58%      0.901 V      -0.34 V to  0.368 V
                                              2.17 V
+ss      19.11 dBm   39.97%      0.823 V      -0.33 V to  0.392 V
+                                             1.92 V
+ff      21.31 dBm   40.40%      0.984 V      -0.43 V to  0.345 V
+                                             2.50 V
 ======  ==========  ==========  ===========  ==========  =============
 
-At tt the pad mean ends within 1 mV of VDD/2, and the mean drift from period
-4 to 150 is -0.31 mV a period, so the -3.8 mV a period that the 16-period run
-prints is the start settling, not a pad that walks. The pad margin of the
-16-period run (0.366 V) holds. The efficiency is 0.7% above the 16-period
-figure, because the supply power is still falling after 16 periods (270 mW,
-then 265 mW from 40 periods on).
+The pads settle near VDD/2 at every corner (0.90 V, 0.81 V and 0.99 V), and
+at ss the mean is still 13 mV high and falling by 0.56 mV a period on
+average. At tt the mean drift from period 4 to 150 is -0.31 mV a period, so
+the -3.8 mV a period that the 16-period run prints (-9.0 mV at ss, -1.2 mV at
+ff) is the start settling, not a pad that walks. The pad margins of the
+16-period runs (0.366 V, 0.388 V and 0.341 V) hold within 5 mV.
+
+The supply power, and with it the efficiency, has not settled after 16
+periods. At tt the efficiency is 0.7% above the 16-period figure (270 mW of
+supply then, 265 mW from 40 periods on), at ss 0.18% below it (40.15% then),
+and at ff 0.19% above it. No run slowed down or stopped with the bench diodes.
