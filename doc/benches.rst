@@ -59,13 +59,14 @@ the start itself, because the load current slews the switch nodes in the dead
 time, so the times below were taken from the power bench
 (``first_edge_ps``) until the start they gave reproduced them within 15 ps:
 
-======  ==========  ==========================================
-Corner  First edge  Power run that measured it (16 periods)
-======  ==========  ==========================================
-tt      836 ps      tt, 27 C, start for 821 ps
-ss      993 ps      ss, 85 C, start for 982 ps
-ff      660 ps      ff, -40 C, start for 743 ps
-======  ==========  ==========================================
+======  ==========  ==================================  =============
+Corner  First edge  Power run that measured it          Measured with
+                    (16 periods)                        this start
+======  ==========  ==================================  =============
+tt      836 ps      tt, 27 C, start for 821 ps          833 ps
+ss      993 ps      ss, 85 C, start for 982 ps          998 ps
+ff      660 ps      ff, -40 C, start for 743 ps         670 ps
+======  ==========  ==================================  =============
 
 The CLK source starts at 180 ps rather than at once, because a start at
 20 ps put both pads 0.1 V past the rails at t = 0 and the first time step

@@ -57,10 +57,10 @@ corner (doc/clkgen.rst).
 
 All figures come from the schematic (no layout is drawn yet). Corners: tt
 (1.8 V, 27 °C), ss (1.62 V, 85 °C, high R and C), ff (1.98 V, -40 °C, low R
-and C). The rows of the power, clkgen and harmonic benches, and codes 26 and 27 of
-the steps bench, come from single runs of each bench with this commit
+and C). The rows of the power, off, trim, clkgen and harmonic benches, and codes 26
+and 27 of the steps bench, come from single runs of each bench with this commit
 (`signoff sim signoff/libwptdrive.toml BENCH --corner C`), with CLK at the pin
-and the bench ESD diodes. The off, trim, steps and logic rows come from one
+and the bench ESD diodes. The other steps and the logic rows come from one
 earlier run of `.ci/run` on a clean clone, with the kit clock buffer in front
 of CLK and the kit ESD diodes, and were not run again.
 
@@ -70,8 +70,8 @@ of CLK and the kit ESD diodes, and were not run again.
 | efficiency (power bench) | ≥ 40 % | 39.90 % | 40.15 % | 40.21 % | pending: 40.58 % at tt and 39.97 % at ss after 150 periods |
 | efficiency_typical (stretch) | ≥ 50 % | 39.90 % | | | missed, gates nothing |
 | supply_power (power bench) | ≤ 300 mW at tt | 270 mW | 204 mW | 338 mW | met |
-| function_off (off bench, code 0, earlier run) | ≤ -30 dBm | -86.9 dBm | -87.0 dBm | -86.9 dBm | met |
-| trimmed_power (trim command, earlier run) | 15.5 to 16.5 dBm | 16.14 dBm (code 19) | 15.81 dBm (code 21) | 15.79 dBm (code 16) | met |
+| function_off (off bench, code 0) | ≤ -30 dBm | -149 dBm | -140 dBm | -91 dBm | met |
+| trimmed_power (trim command) | 15.5 to 16.5 dBm | 16.14 dBm (code 19) | 16.20 dBm (code 22) | 16.20 dBm (code 17) | met |
 | code_steps (steps bench, codes 9 to 31) | ≥ 0.05 dB | 0.27 dB to 1.01 dB (earlier run), 0.337 dB and 0.322 dB at codes 26 and 27 | | | pending: the other codes not run again |
 | second_harmonic (harmonic bench, 16 samples) | ≤ -26 dBc | -21.5 dBc worst, -27.3 dBc best, 12 of 16 over | | | pending |
 | logic_bench, logic_reset (Icarus, earlier run) | 0 | 0, 0 | | | met |
@@ -80,7 +80,7 @@ of CLK and the kit ESD diodes, and were not run again.
 | clkgen_duty_skew (own row, clkgen bench) | ≤ 2 ps | 0.85 ps | 0.80 ps | 0.43 ps | met |
 | power_settled (own row) | ≤ 0.01 dB | 0.0026 dB | 0.0081 dB | 0.0011 dB | met |
 | steps_settled (own row, codes 9 to 31) | ≤ 0.01 dB | up to 0.029 dB (earlier run), 0.0146 dB and 0.0129 dB at codes 26 and 27 | | | pending |
-| trim_settled (own row, earlier run) | ≤ 0.01 dB | 0.011 dB | 0.034 dB | 0.041 dB | pending |
+| trim_settled (own row) | ≤ 0.01 dB | 0.026 dB | 0.0094 dB | 0.024 dB | pending at tt and ff |
 | pad_margin (own row, power bench) | ≥ 0 V | 0.366 V | 0.388 V | 0.341 V | met |
 | pad_margin_hot (own row, ff at 85 °C) | ≥ 0 V | | | 0.200 V | met |
 
