@@ -15,6 +15,19 @@ R_LOAD = 20.0            # differential load presented by the L-match
 P_TARGET = 0.1125        # W at the bridge output for about 20.2 dBm at the coil
 DRIVER_EXCESS = 1.5      # chain gates over switch gates, as in the reference design
 
+# Fixed-load iteration. The power bench at tt with the split drivers measured REF_DBM at
+# REF_WN and REF_WP per cell; the bridge sees R_BENCH in series with the switches and
+# R_WIRE of grid and bondwires. What is left over SPEC_DBM + SPARE_DB is all that
+# extraction may cost.
+REF_WN, REF_WP = 64.0, 160.0
+REF_DBM = 20.19
+REF_GATE_MW = 57.0
+R_BENCH = 20.78
+R_WIRE = 0.14
+CELLS = 31
+SPEC_DBM = 20.0
+SPARE_DB = 0.15
+
 
 def interp(x, xs, ys):
     x = min(max(x, xs[0]), xs[-1])
@@ -24,7 +37,7 @@ def interp(x, xs, ys):
     return ys[-1]
 
 
-def main():
+def optimum():
     vdsn, vdsp = 0.1, 0.3
     ratio = None
     print("iteration  vdsn_mV  vdsp_mV  rho_n  rho_p  Wp/Wn  a_ohm_mm  b_fF_um  Wn_um  Wp_um  Ron_sum  eta_max")
@@ -55,23 +68,43 @@ def main():
         vdsn, vdsp = new_vdsn, new_vdsp
 
 
+def ron_at(wn, wp, vdsn, vdsp):
+    """Ron,n + Ron,p of the array for per-cell widths, at the given drops."""
+    return (interp(vdsn * 1000, VDS_MV, RHO_N) / (CELLS * wn)
+            + interp(vdsp * 1000, VDS_MV, RHO_P) / (CELLS * wp))
+
+
+def settled_ron(wn, wp):
+    """Iterate the drops at the peak bridge current until they settle."""
+    vdsn, vdsp = 0.1, 0.2
+    for _ in range(20):
+        current = (4 / math.pi) * VDD / (R_BENCH + R_WIRE + ron_at(wn, wp, vdsn, vdsp))
+        new_vdsn = current * interp(vdsn * 1000, VDS_MV, RHO_N) / (CELLS * wn)
+        new_vdsp = current * interp(vdsp * 1000, VDS_MV, RHO_P) / (CELLS * wp)
+        if abs(new_vdsn - vdsn) < 1e-4 and abs(new_vdsp - vdsp) < 1e-4:
+            break
+        vdsn, vdsp = new_vdsn, new_vdsp
+    return ron_at(wn, wp, vdsn, vdsp), vdsn, vdsp
+
+
+def fixed_load():
+    """Coil power at tt against width, scaled from the measured reference run by the
+    bridge's series resistance, and what it leaves for extraction."""
+    target = SPEC_DBM + SPARE_DB
+    ref_ron, _, _ = settled_ron(REF_WN, REF_WP)
+    ratio = REF_WP / REF_WN
+    print(f"\nfixed load: at least {target:.2f} dBm at tt on the schematic")
+    print("Wn_um  Wp_um  vdsn_mV  vdsp_mV  Ron_sum  coil_dBm  left_dB  gate_mW")
+    for wn in (48, 52, 56, 60, 64, 68, 72, 75):
+        wp = wn * ratio
+        ron, vdsn, vdsp = settled_ron(wn, wp)
+        dbm = REF_DBM + 20 * math.log10((R_BENCH + R_WIRE + ref_ron) / (R_BENCH + R_WIRE + ron))
+        gate = REF_GATE_MW * wn / REF_WN
+        mark = "  <- built" if wn == REF_WN else ""
+        print(f"{wn:5.0f}  {wp:5.0f}  {vdsn*1000:7.0f}  {vdsp*1000:7.0f}  {ron:7.3f}  {dbm:8.2f}  "
+              f"{dbm - target:7.2f}  {gate:7.1f}{mark}")
+
+
 if __name__ == "__main__":
-    main()
-
-
-def chosen():
-    """The array as built: widths set by the power at typical, not by equation 13."""
-    wn, wp = 31 * 2 * 60 / 2, 31 * 2 * 150 / 2          # per leg: 31 cells of 60 um and 150 um
-    rho_n = interp(106, VDS_MV, RHO_N)
-    rho_p = interp(192, VDS_MV, RHO_P)
-    ron = rho_n / wn + rho_p / wp
-    p_gate = 2 * DRIVER_EXCESS * (CG_N * wn + CG_P * wp) * VDD**2 * F0
-    p_load = 8 * VDD**2 * R_LOAD / (math.pi**2 * (R_LOAD + ron + 0.14)**2)
-    p_dc = 8 * VDD**2 / (math.pi**2 * (R_LOAD + ron + 0.14))
-    print(f"\nbuilt: Wn {wn:.0f} um, Wp {wp:.0f} um a leg, Ron,n + Ron,p {ron:.3f} ohm, "
-          f"load {p_load*1e3:.1f} mW, bridge {p_dc*1e3:.1f} mW, gates with drivers {p_gate*1e3:.1f} mW, "
-          f"efficiency {p_load/(p_dc+p_gate)*100:.1f} %")
-
-
-if __name__ == "__main__":
-    chosen()
+    optimum()
+    fixed_load()
