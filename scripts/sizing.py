@@ -21,7 +21,7 @@ DRIVER_EXCESS = 1.5      # chain gates over switch gates, as in the reference de
 # extraction may cost.
 REF_WN, REF_WP = 64.0, 160.0
 REF_DBM = 20.19
-REF_GATE_MW = 57.0
+REF_GATE_MW = 58.0
 R_BENCH = 20.78
 R_WIRE = 0.14
 CELLS = 31

@@ -15,6 +15,6 @@ later than the pull-down chain turned on.
 Fix: the final stages are split into a turn-off half and a smaller turn-on
 half, each from its own pre-driver, and the EN pfet of the pull-down chain's
 NAND is 1 um, against 2.5 um for its phase pfet. A falling EN then turns the
-nfet on about 100 ps after the pfet is off, while phase edges keep their
+nfet on about 110 ps after the pfet is off (tt), while phase edges keep their
 short gap. The bench holds the least gap of phase and enable edges to zero or
 more at every corner (own row gate_overlap).
