@@ -100,7 +100,6 @@ set vtp = "$&vtp"
 echo "vtn_v = $vtn"
 echo "vtp_gate_v = $vtp"
 
-save v(brd)
 save v(xcore.xarray.x0.gpa) v(xcore.xarray.x0.gna) v(xcore.xarray.x0.gpb) v(xcore.xarray.x0.gnb)
 save v(xcore.xarray.x16.gpa) v(xcore.xarray.x16.gna) v(xcore.xarray.x16.gpb) v(xcore.xarray.x16.gnb)
 save v(xcore.xarray.x30.gpa) v(xcore.xarray.x30.gna) v(xcore.xarray.x30.gpb) v(xcore.xarray.x30.gnb)
