@@ -158,13 +158,15 @@ for.
 We tried thin-oxide MOS capacitors of nfet_01v8 with 4 um gates under the
 slices, 23 pF on VDD (750 um of gate width, 3000 um2) and 19 pF on VDDD
 (600 um) per cell, which brings the array to about 1 nF and 0.7 nF and the
-resonance down to 400 MHz to 500 MHz. These are tt runs of the power bench
-with the split drivers (schematic, 16 periods):
+resonance down to 400 MHz to 500 MHz. These are tt runs of the sensed copy of
+the power bench described under the loss budget (schematic, 16 periods), with
+the split drivers. In the two trial runs their final stages differed from the
+built ones by under 0.5 um.
 
 ==========================================  =========  =========  ==========  ===========
 Decoupling                                  VDD        VDDD       Supply      Efficiency
 ==========================================  =========  =========  ==========  ===========
-MIM slices only (as built)                  212 mV     247 mV     243 mW      42.9%
+MIM slices only (as built)                  212 mV     247 mV     244 mW      42.7%
 MOS capacitors added directly on the rails  83 mV      81 mV      224 mW      46.9%
 MOS capacitors behind 4.8 ohm each          73 mV      76 mV      237 mW      44.3%
 ==========================================  =========  =========  ==========  ===========
