@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIG = signoff/libwptdrive.toml
 
-.PHONY: all power test logic check steady clean layout layout-png
+.PHONY: all power test logic check steady clean layout layout-png misuse
 
 # full-code power at typical, schematic
 all: power
@@ -22,15 +22,23 @@ logic:
 steady:
 	$(PYTHON) scripts/steady_start.py
 
-check: test
+check: test layout
+	$(SIGNOFF) run signoff/pa_array.toml -j $(JOBS)
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+# mode-change benches at typical, outside CI, for the datasheet
+misuse:
+	$(SIGNOFF) sim benches/outside.toml misuse_reset misuse_restart --corner tt
 
 clean:
 	rm -rf build
 
 # drawn array into build/layout (Magic, from the kit's device generators)
 MAGIC ?= magic
+# LVS reads pa_cell without its estimated wire loads, which the drawn wiring replaces
 layout:
+	mkdir -p build/lvs
+	sed '/^\* begin estimated wire loads/,/^\* end estimated wire loads/d' circuits/pa_cell.spice > build/lvs/pa_cell.spice
 	$(MAGIC) -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc -dnull -noconsole layout/pa_array.tcl
 
 layout-png: layout
