@@ -3,26 +3,26 @@ steps: coil power rise from code-1 to code, one more cell enabled partway throug
 .param code=31
 
 * The run starts steady at code-1 and enables cell code-1 a quarter period after the
-* eighth period ends, while CLK is high. The rise is the coil power of the last period
+* sixth period ends, while CLK is high. The rise is the coil power of the last period
 * against that of the last period before the enable.
 .control
 set num_threads=1
 alterparam step=0
 alterparam late=1
-alterparam tlate=8.33n
+alterparam tlate=6.31n
 reset
 save i(vcoil)
-tran 1p 24.24n 0 10p
+tran 1p 20.2n 0 10p
 linearize
 let n = 1010
 let ph = 2*pi*990e6*time
 let ic = i(vcoil)
 let p = vector(4)
 let first = vector(4)
-let first[0] = 6*n
-let first[1] = 7*n
-let first[2] = 22*n
-let first[3] = 23*n
+let first[0] = 4*n
+let first[1] = 5*n
+let first[2] = 18*n
+let first[3] = 19*n
 let k = 0
 while k < 4
   let a = first[k]

@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in
 it. They worked concrete cases by hand and reported only faults they could
-show. A second reading of the plan added five cases. Both sets are kept here
-with the fix and the test or run that covers each one. "Not run yet" means
+show. A second reading of the plan added five cases, and a review of the first
+cut and of the plan's revisions added ten more. Every set is kept here with the
+fix and the test or run that covers each one. "Not run yet" means
 that no test covers the case today.
 
 First review
@@ -38,7 +39,8 @@ First review
    * - 3
      - tt: CLK split by a plain inverter gives 2% duty error and -24 dBc.
      - Breaks second_harmonic
-     - Pass-gate and inverter split, trimmed against the kit clock buffer.
+     - Pass-gate and inverter split, trimmed at the CLK pin contract (first
+       trimmed against the kit clock buffer, see the review of the first cut).
      - benches/clkgen.sp prints duty_skew_ps at tt, ss and ff (doc/clkgen.rst);
        row second_harmonic.
    * - 4
@@ -124,9 +126,127 @@ Second review
    * - 5
      - Pad clamping is worst at high supply and hot, which no corner covers.
      - Diodes may conduct every cycle
-     - A full-code run at ff and 85 C is kept as the own row pad_diode_hot
-       (peak diode current at most 1 mA).
-     - Row pad_diode_hot. It fails today, see signoff/pending.
+     - A full-code run at ff and 85 C is kept as an own row, now the pad rule
+       pad_margin_hot (review of the first cut, finding 10).
+     - Row pad_margin_hot.
+
+Review of the first cut
+-----------------------
+
+Findings 1 to 6 come from runs of the first cut, findings 10 to 13 from the
+review of the plan's revisions after it. Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - tt, full code: efficiency 40.3%, 39.6% at 85 C. The drivers draw
+       125 mW against 143 mW for the bridge, and extraction adds wire
+       capacitance to every gate and switch node.
+     - Breaks efficiency once extracted
+     - Split final stages driven apart, skewed pre-drivers, switches
+       narrowed to 64 um and 160 um (doc/sizing.rst, with the loss budget
+       of one tt run). With the first cut's wire estimates this gave 42.9%
+       at tt. With the estimates taken from the drawn array (switch node
+       171 fF, gates 50 fF and 35 fF, phase lines 0.7 pF) it gives 38.2%
+       at tt, so the row is not met.
+     - Row efficiency (power bench), in signoff/pending. The loss budget
+       in doc/sizing.rst. Not yet run on the extracted array.
+   * - 2
+     - tt, 16 periods: every ESD diode's mean current is within 0.1 mA of
+       zero while its peaks reach 13 mA, and the pad mean walks up 15 mV to
+       20 mV a period with the kit diodes only.
+     - The pad row measured displacement current; the pads were moved by
+       the diode model
+     - The kit diode cards carry a series resistance of a few picohm that
+       leaves the diode current resolved to about 30 uA and does not
+       conserve charge. The bench diodes are those cards without it
+       (benches/esd.inc). The pad rule is judged from the AC swing against
+       a kit diode drop at the corner's temperature.
+     - benches/pad.sp (one pad, kit against bench diodes); own rows
+       pad_margin and pad_margin_hot; pad_drift_mv in every power run;
+       150-period runs outside CI (doc/benches.rst).
+   * - 3
+     - pa_clkgen trimmed against the kit clkbuf_4 that stands for the host;
+       its mismatch sets the second harmonic (-17.9 dBc worst).
+     - The IP is trimmed against a bench part
+     - CLK pin contract in the README; every bench drives CLK from a pulse
+       source with 60 ps edges through 50 ohm; the split retrimmed at that
+       input. The buffer alone spreads by sigma 12.6 ps (benches/clkbuf.sp,
+       outside CI).
+     - clkgen bench and row clkgen_duty_skew; row second_harmonic, still
+       missed (-21.5 dBc worst with the previous cell), in signoff/pending.
+   * - 4
+     - The code-26 steps run stops at 4.82 ns; a 40-period tt power run
+       slows to sub-picosecond steps after 34 ns.
+     - Rows without a value
+     - Both came from the kit diodes (finding 2). With the bench diodes and
+       signoff's default tolerances the code-26 and code-27 runs and a
+       40-period power run go through.
+     - Row code_steps at every code; doc/failures on the timestep.
+   * - 5
+     - Die rails move 266 mV at tt and 403 mV at ss; 310 pF against 150 pH
+       resonates near 740 MHz.
+     - Supply ripple moves the edges and the figures
+     - Not fixed. Damped MOS capacitors under the slices brought tt to
+       76 mV in a trial, but the ss run then outlasted 30 minutes and the
+       ff run stopped (doc/failures on the supply ring).
+     - supply_excursion_mv of the power bench; supply_decoupling in
+       signoff/pending.
+   * - 6
+     - .ci/run stops when iverilog or ngspice is missing.
+     - CI fails on a new machine
+     - .ci/run installs ngspice, iverilog, netgen and KLayout with apt-get
+       where they are missing, and pins the pip packages.
+     - .ci/run on a clean clone.
+   * - 10
+     - The pad DC level moves only through the bias (about 150 ns), so a
+       16-period run never shows it settled, and a mean-current rule can
+       never exceed (VDD/2)/3 kohm.
+     - The pad rule passes a pad past the rail
+     - As finding 2: the rule is VDD/2 plus and minus half the measured
+       peak-to-peak against each rail less a diode drop.
+     - Rows pad_margin (tt, ss, ff) and pad_margin_hot (ff at 85 C); one
+       150-period run per corner outside CI (doc/benches.rst).
+   * - 11
+     - A final stage tapered by 6 cannot cut the switch off within the
+       dead time, and enable edges have no NAND dead time.
+     - Overlap costs about 20 mW per 10 ps
+     - Large turn-off half and small turn-on half from separate
+       pre-drivers; the EN pfet of the pull-down NAND is 1 um, so enable
+       edges get their own dead time.
+     - benches/gate_gap.sp and own row gate_overlap at every corner.
+   * - 12
+     - A step needs 8 to 15 periods to ring out to 0.01 dB, so two steady
+       starts a step cost 32 periods.
+     - CI time
+     - One start a step: the run starts at code-1 and enables one more cell
+       after the eighth period. Runs at codes 10 and 31 (tt) still changed
+       by 0.035 dB a period 13 periods after the step, because the coil
+       mode beats with the drive, so the bench measures 16 periods after it.
+     - Row steps_settled, in signoff/pending; CPU minutes in the README.
+   * - 13
+     - The whole CI run passes 150 CPU minutes once the harmonic bench runs
+       both duties and the array is drawn.
+     - Breaks the CI budget
+     - Every check counted in the README. A 16-period power run of the
+       extracted array did not finish in 30 CPU minutes (the extraction
+       splits every finger into a device of its own), so the benches keep
+       the schematic with the drawn array's wire estimates.
+     - CPU minutes and seconds per period in the README.
+
+The stuck-enable case of the first review (finding 6) is not planted as a
+fault, because a fault reruns its row, and code_steps is 23 runs. A stuck
+enable would show in the steps bench as a rise under 0.05 dB at its code,
+since each step now enables exactly one cell during the run. What is not
+covered is a start error that hides such a step, which steps_settled
+(pending) would bound.
 
 Found while building
 --------------------
