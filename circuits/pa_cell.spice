@@ -4,51 +4,59 @@
 
 .subckt pa_cell PHA PHAB PHB PHBB EN OUTP OUTN VDD VDDD VSS
 
-* leg A pull-up chain, gate low while PHA and EN are high
-XPA_NN1 pan PHA pax VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 fF on the phase line, fanout 3 to the middle stage
-XPA_NN2 pax EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ static enable at the bottom of the stack
-XPA_NP1 pan PHA VDDD VDDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NAND pull-ups as wide as the stack, so the gate rises fast
-XPA_NP2 pan EN VDDD VDDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NAND of 4 um devices
-XPA_IN1 pai pan VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2 $ symmetric middle stage
-XPA_IP1 pai pan VDDD VDDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=3 ad=1.74 as=1.74 pd=13.2 ps=13.2 $ 1.5 times the nfet for a balanced middle stage
-XPA_IP2 gpa pai VDDD VDDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.7 ps=50.3 $ fanout 5 into 0.25 pF of gate, turn-off in about 30 ps
-XPA_IN2 gpa pai VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ a third of the pull-up for a slower turn-on
+* leg A pull-up chain, switch gate low while PHA and EN are high
+XPA_NAND_N1 pa_nand PHA pa_stack VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ phase input at the top of the stack; about 7 fF on the phase line with its pfet
+XPA_NAND_N2 pa_stack EN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice the top device, so the stack falls almost as fast as one device
+XPA_NAND_P1 pa_nand PHA VDDD VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ its rise starts the turn-off
+XPA_NAND_P2 pa_nand EN VDDD VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as strong as the phase pfet, so a falling EN turns the switch off fast
+XPA_OFF_DRV_N pa_off pa_nand VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ a third of the turn-off pfet
+XPA_OFF_DRV_P pa_off pa_nand VDDD VDDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ releases the turn-off pfet before the turn-on nfet conducts
+XPA_ON_DRV_N pa_on pa_nand VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ with the small pfet its output rises late, after the turn-off pfet is released
+XPA_ON_DRV_P pa_on pa_nand VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slower per fF of load than XPA_OFF_DRV_P
+XPA_OFF gpa pa_off VDDD VDDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ turn-off half, a fifth of the switch
+XPA_ON gpa pa_on VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 $ turn-on half, half the gate of the turn-off half
 
-* leg A pull-down chain, gate high while PHB is high or the cell is disabled
-XNA_NN1 nan PHBB nax VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same gate as the pull-up NAND
-XNA_NN2 nax EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NAND of 4 um devices
-XNA_NP1 nan PHBB VDDD VDDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NAND of 4 um devices
-XNA_NP2 nan EN VDDD VDDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NAND of 4 um devices
-XNA_IP1 nai nan VDDD VDDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ middle stage, fanout 3 from the NAND
-XNA_IN1 nai nan VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ symmetric middle stage
-XNA_IN2 gna nai VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ fanout 6 into 0.11 pF of gate
-XNA_IP2 gna nai VDDD VDDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.2 ps=21.2 $ weaker than the pull-down for a slower turn-on
+* leg A pull-down chain, switch gate high while PHBB is low or the cell is disabled
+XNA_NAND_N1 na_nand PHBB na_stack VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the falling output starts the turn-off
+XNA_NAND_N2 na_stack EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the top device
+XNA_NAND_P1 na_nand PHBB VDDD VDDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ sets how soon the switch turns on after a phase edge
+XNA_NAND_P2 na_nand EN VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, so a falling EN turns the switch on late; the NAND gives no dead time there
+XNA_OFF_DRV_P na_off na_nand VDDD VDDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ a third of the turn-off nfet
+XNA_OFF_DRV_N na_off na_nand VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ releases the turn-off nfet before the turn-on pfet conducts
+XNA_ON_DRV_P na_on na_nand VDDD VDDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ with the small nfet its output falls late, after the turn-off nfet is released
+XNA_ON_DRV_N na_on na_nand VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ slower per fF of load than XNA_OFF_DRV_N
+XNA_OFF gna na_off VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ turn-off half, a sixth of the switch
+XNA_ON gna na_on VDDD VDDD sky130_fd_pr__pfet_01v8 w=13.5 l=0.15 nf=3 ad=2.61 as=2.61 pd=19.16 ps=19.16 $ turn-on half, about half the drive of the turn-off half
 
 * leg B pull-up chain
-XPB_NN1 pbn PHB pbx VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XPA_NN1
-XPB_NN2 pbx EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XPA_NN2
-XPB_NP1 pbn PHB VDDD VDDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XPA_NP1
-XPB_NP2 pbn EN VDDD VDDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XPA_NP2
-XPB_IN1 pbi pbn VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2 $ as XPA_IN1
-XPB_IP1 pbi pbn VDDD VDDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=3 ad=1.74 as=1.74 pd=13.2 ps=13.2 $ as XPA_IP1
-XPB_IP2 gpb pbi VDDD VDDD sky130_fd_pr__pfet_01v8 w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.7 ps=50.3 $ as XPA_IP2
-XPB_IN2 gpb pbi VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ as XPA_IN2
+XPB_NAND_N1 pb_nand PHB pb_stack VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XPA_NAND_N1
+XPB_NAND_N2 pb_stack EN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XPA_NAND_N2
+XPB_NAND_P1 pb_nand PHB VDDD VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XPA_NAND_P1
+XPB_NAND_P2 pb_nand EN VDDD VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XPA_NAND_P2
+XPB_OFF_DRV_N pb_off pb_nand VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ as XPA_OFF_DRV_N
+XPB_OFF_DRV_P pb_off pb_nand VDDD VDDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XPA_OFF_DRV_P
+XPB_ON_DRV_N pb_on pb_nand VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XPA_ON_DRV_N
+XPB_ON_DRV_P pb_on pb_nand VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XPA_ON_DRV_P
+XPB_OFF gpb pb_off VDDD VDDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ as XPA_OFF
+XPB_ON gpb pb_on VSS VSS sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 $ as XPA_ON
 
 * leg B pull-down chain
-XNB_NN1 nbn PHAB nbx VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XNA_NN1
-XNB_NN2 nbx EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XNA_NN2
-XNB_NP1 nbn PHAB VDDD VDDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XNA_NP1
-XNB_NP2 nbn EN VDDD VDDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XNA_NP2
-XNB_IP1 nbi nbn VDDD VDDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ as XNA_IP1
-XNB_IN1 nbi nbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XNA_IN1
-XNB_IN2 gnb nbi VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.2 ps=17.2 $ as XNA_IN2
-XNB_IP2 gnb nbi VDDD VDDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.2 ps=21.2 $ as XNA_IP2
+XNB_NAND_N1 nb_nand PHAB nb_stack VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XNA_NAND_N1
+XNB_NAND_N2 nb_stack EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XNA_NAND_N2
+XNB_NAND_P1 nb_nand PHAB VDDD VDDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as XNA_NAND_P1
+XNB_NAND_P2 nb_nand EN VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XNA_NAND_P2
+XNB_OFF_DRV_P nb_off nb_nand VDDD VDDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ as XNA_OFF_DRV_P
+XNB_OFF_DRV_N nb_off nb_nand VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XNA_OFF_DRV_N
+XNB_ON_DRV_P nb_on nb_nand VDDD VDDD sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ as XNA_ON_DRV_P
+XNB_ON_DRV_N nb_on nb_nand VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XNA_ON_DRV_N
+XNB_OFF gnb nb_off VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ as XNA_OFF
+XNB_ON gnb nb_on VDDD VDDD sky130_fd_pr__pfet_01v8 w=13.5 l=0.15 nf=3 ad=2.61 as=2.61 pd=19.16 ps=19.16 $ as XNA_ON
 
-* bridge switches, 1/31 of the array's Ron,n + Ron,p of 1.07 ohm at tt
-XMPA swa gpa VDD VDD sky130_fd_pr__pfet_01v8 w=190 l=0.15 nf=38 ad=27.5 as=29 pd=201 ps=212 $ 2.5 times the NMOS, near sqrt(rho_p/rho_n) at equal gate charge; 25% over the first estimate for 20 dBm
-XMNA swa gna VSS VSS sky130_fd_pr__nfet_01v8 w=75 l=0.15 nf=15 ad=11.6 as=11.6 pd=84.6 ps=84.6 $ 5 um fingers
-XMPB swb gpb VDD VDD sky130_fd_pr__pfet_01v8 w=190 l=0.15 nf=38 ad=27.5 as=29 pd=201 ps=212 $ as XMPA
-XMNB swb gnb VSS VSS sky130_fd_pr__nfet_01v8 w=75 l=0.15 nf=15 ad=11.6 as=11.6 pd=84.6 ps=84.6 $ as XMNA
+* bridge switches, Ron,n + Ron,p of 1.18 ohm across the array at tt
+XMPA swa gpa VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9 $ 2.5 times the NMOS, near the least Ron for the gate charge; 20.2 dBm at tt
+XMNA swa gna VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ 4 um fingers
+XMPB swb gpb VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9 $ as XMPA
+XMNB swb gnb VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ as XMNA
 
 * output slices, 31 per side, 30% over resonance with 0.7 nH of bondwire
 XCA OUTP swa sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7 $ 1.55 pF, the bridge sees +1 ohm of reactance, so the current lags at the edges
