@@ -89,6 +89,9 @@ proc sd_bar {d parity x1 x2 h} {
     dict with d {}
     if {$parity eq "even"} { set yc [expr {$cy + $w/4.0}]; set j0 0 } else { set yc [expr {$cy - $w/4.0}]; set j0 1 }
     if {$h > $w/2.0 - 0.5} { set h [expr {$w/2.0 - 0.5}] }
+    # a single finger has its two bars side by side, so both can sit on the centre line
+    if {$nf == 1} { set yc $cy }
+    if {$h < 0.32} { set h 0.32 }
     for {set j $j0} {$j <= $nf} {incr j 2} {
         via1 [expr {$cx + ($j - $nf/2.0)*0.48}] $yc 0.32 $h
     }
@@ -167,14 +170,14 @@ proc close_track {y w {x_extra ""}} {
 # on the other side and reach the channel on metal2.
 
 proc switch_leg {left right cy dir gy_left gy_right channel_left channel_right zone_y tab_y} {
-    # left, right: {type nf outer_net}; returns the x ranges of the outer spines and switch-node spines
+    # left, right: {type w nf outer_net}; returns the x ranges of the outer spines and switch-node spines
     set spines {}
     foreach dev [list $left $right] side {left right} gy [list $gy_left $gy_right] gxc [list $channel_left $channel_right] {
-        lassign $dev type nf outer
+        lassign $dev type w nf outer
         set hx [expr {$nf*0.24 + 0.57}]
         if {$side eq "left"} { set x0 4.0 } else { set x0 37.0 }
         set body [expr {$dir > 0 ? "top" : "bottom"}]
-        set d [place_fet $type 5 $nf [expr {$x0 + $hx}] $cy $body]
+        set d [place_fet $type $w $nf [expr {$x0 + $hx}] $cy $body]
         set cx [dict get $d cx]
         set hy [dict get $d hy]
         set gx [gate_bars $d left]
@@ -205,7 +208,7 @@ proc switch_leg {left right cy dir gy_left gy_right channel_left channel_right z
         }
 
         # gate out to the channel
-        vwire metal1 $gx [expr {$cy - $dir*(2.5 + 0.3)}] $gy
+        vwire metal1 $gx [expr {$cy - $dir*($w/2.0 + 0.3)}] $gy
         via1 $gx $gy
         hwire metal2 $gy [expr {min($gx, $gxc) - 0.16}] [expr {max($gx, $gxc) + 0.16}] 0.4
         via1 $gxc $gy
@@ -294,68 +297,98 @@ proc mim {w l x y} {
 
 # Driver chains
 #
-# Each chain is two rows: the gated NAND nearest the phase band, then the middle stage and the
-# split final stage. Nets: phase input, EN, NAND output, stack node, middle node, switch gate.
+# Each chain is three rows: the gated NAND nearest the phase band, then the two pre-drivers,
+# then the split final stage. Rows grow away from the phase band (-dir) from the signal edge
+# y_edge. A row's tracks lie on its signal side in the order given, its VDDD and VSS rails on
+# the far side, and the next row starts 0.8 um past the VSS rail. Widths are per finger, as the
+# generator takes them.
 
-proc chain_rows {x0 phase out mid nand stack output y_edge dir x_phase x_en x_out x_vss x_vddd} {
-    # the NAND row's signal channel edge is at y_edge; rows grow away from the phase band (-dir)
-    set p_or_n [string index $out 0]
-    set rowa [list \
-        [list n 4 1 $phase $stack $nand VSS] \
-        [list n 4 1 EN VSS $stack VSS] \
-        [list p 4 1 $phase VDDD $nand VDDD] \
-        [list p 4 1 EN VDDD $nand VDDD]]
-    if {$p_or_n eq "p"} {
+proc half_height {devices} {
+    set hy 0.0
+    foreach dev $devices {
+        lassign $dev type w
+        set hy [expr {max($hy, $w/2.0 + ($type eq "n" ? 0.785 : 0.83))}]
+    }
+    return $hy
+}
+
+proc stack_row {devices nets t0 dir x0} {
+    set tracks [dict create]
+    set i 0
+    foreach net $nets {
+        dict set tracks $net [expr {$t0 - $dir*0.7*$i}]
+        incr i
+    }
+    set hy [half_height $devices]
+    set cy [expr {$t0 - $dir*(0.7*($i - 1) + 0.55 + $hy + 0.265)}]
+    set vddd [expr {$cy - $dir*($hy + 0.265 + 0.75)}]
+    set rails [dict create VDDD $vddd VSS [expr {$vddd - $dir*1.0}]]
+    driver_row $devices $x0 $cy $dir $tracks $rails
+    return [list $tracks $rails]
+}
+
+proc chain_rows {x0 phase kind prefix output y_edge dir x_phase x_en x_out x_vss x_vddd} {
+    set nand ${prefix}_nand
+    set stack ${prefix}_stack
+    set off ${prefix}_off
+    set on ${prefix}_on
+    if {$kind eq "p"} {
+        set rowa [list \
+            [list n 3 1 $phase $stack $nand VSS] \
+            [list n 6 1 EN VSS $stack VSS] \
+            [list p 3 1 $phase VDDD $nand VDDD] \
+            [list p 3 1 EN VDDD $nand VDDD]]
         set rowb [list \
-            [list n 3 2 $nand VSS $mid VSS] \
-            [list p 3 3 $nand VDDD $mid VDDD] \
-            [list p 6 6 $mid VDDD $output VDDD] \
-            [list n 4 3 $mid VSS $output VSS]]
-        set hyb 3.83
+            [list n 3.5 1 $nand VSS $off VSS] \
+            [list p 6 1 $nand VDDD $off VDDD] \
+            [list n 1.5 1 $nand VSS $on VSS] \
+            [list p 2 1 $nand VDDD $on VDDD]]
+        set rowc [list \
+            [list p 5 6 $off VDDD $output VDDD] \
+            [list n 3.5 4 $on VSS $output VSS]]
     } else {
+        set rowa [list \
+            [list n 4 1 $phase $stack $nand VSS] \
+            [list n 4 1 EN VSS $stack VSS] \
+            [list p 2.5 1 $phase VDDD $nand VDDD] \
+            [list p 1 1 EN VDDD $nand VDDD]]
         set rowb [list \
-            [list p 4 2 $nand VDDD $mid VDDD] \
-            [list n 4 1 $nand VSS $mid VSS] \
-            [list n 4 3 $mid VSS $output VSS] \
-            [list p 5 3 $mid VDDD $output VDDD]]
-        set hyb 3.33
+            [list p 3.5 1 $nand VDDD $off VDDD] \
+            [list n 1.5 1 $nand VSS $off VSS] \
+            [list p 3.5 1 $nand VDDD $on VDDD] \
+            [list n 1.5 1 $nand VSS $on VSS]]
+        set rowc [list \
+            [list n 5 2 $off VSS $output VSS] \
+            [list p 4.5 3 $on VDDD $output VDDD]]
     }
-    # row a: tracks phase, EN, stack, nand from the edge inwards
+
+    # the joins between rows run past the ends of the NAND and pre-driver rows
+    set x_join [dict create $nand [expr {$x0 + 17.6}] $off [expr {$x0 + 18.4}] $on [expr {$x0 + 19.2}]]
+    set extra [dict merge $x_join [dict create $phase $x_phase EN $x_en $output $x_out]]
+
     set t0 [expr {$y_edge - $dir*0.2}]
-    set ta [dict create $phase $t0 EN [expr {$t0 - $dir*0.7}] $stack [expr {$t0 - $dir*1.4}] $nand [expr {$t0 - $dir*2.1}]]
-    set cya [expr {$t0 - $dir*(2.1 + 0.55 + 2.83 + 0.265)}]
-    set ra_vddd [expr {$cya - $dir*(2.83 + 0.265 + 0.75)}]
-    set ra [dict create VDDD $ra_vddd VSS [expr {$ra_vddd - $dir*1.0}]]
-    driver_row $rowa $x0 $cya $dir $ta $ra
-    set x_join [expr {$x0 + 17.6}]
-    close_track [dict get $ta $phase] 0.4 $x_phase
-    close_track [dict get $ta EN] 0.4 $x_en
-    close_track [dict get $ta $stack] 0.4
-    close_track [dict get $ta $nand] 0.4 $x_join
-    foreach net {VSS VDDD} x [list $x_vss $x_vddd] {
-        close_track [dict get $ra $net] 0.6 $x
+    set rows {}
+    foreach devices [list $rowa $rowb $rowc] nets [list [list $phase EN $stack $nand] [list $nand $off $on] [list $off $on $output]] {
+        lassign [stack_row $devices $nets $t0 $dir $x0] tracks rails
+        dict for {net y} $tracks {
+            if {[dict exists $extra $net]} { close_track $y 0.4 [dict get $extra $net] } else { close_track $y 0.4 }
+        }
+        foreach net {VSS VDDD} x [list $x_vss $x_vddd] {
+            close_track [dict get $rails $net] 0.6 $x
+            via2 $x [dict get $rails $net] 0.4 0.6
+        }
+        lappend rows $tracks $rails
+        set t0 [expr {[dict get $rails VSS] - $dir*0.8}]
     }
-    # row b
-    set tb0 [expr {[dict get $ra VSS] - $dir*0.8}]
-    set tb [dict create $nand $tb0 $mid [expr {$tb0 - $dir*0.7}] $output [expr {$tb0 - $dir*1.4}]]
-    set cyb [expr {$tb0 - $dir*(1.4 + 0.55 + $hyb + 0.265)}]
-    set rb_vddd [expr {$cyb - $dir*($hyb + 0.265 + 0.75)}]
-    set rb [dict create VDDD $rb_vddd VSS [expr {$rb_vddd - $dir*1.0}]]
-    driver_row $rowb $x0 $cyb $dir $tb $rb
-    close_track [dict get $tb $nand] 0.4 $x_join
-    close_track [dict get $tb $mid] 0.4
-    close_track [dict get $tb $output] 0.4 $x_out
-    foreach net {VSS VDDD} x [list $x_vss $x_vddd] {
-        close_track [dict get $rb $net] 0.6 $x
+    lassign $rows ta ra tb rb tc rc
+
+    foreach net [list $nand $off $on] upper [list $ta $tb $tb] lower [list $tb $tc $tc] {
+        set x [dict get $x_join $net]
+        vwire metal1 $x [dict get $upper $net] [dict get $lower $net]
+        via1 $x [dict get $upper $net]
+        via1 $x [dict get $lower $net]
     }
-    vwire metal1 $x_join [dict get $ta $nand] [dict get $tb $nand]
-    via1 $x_join [dict get $ta $nand]
-    via1 $x_join [dict get $tb $nand]
-    foreach rails [list $ra $rb] {
-        via2 $x_vss [dict get $rails VSS] 0.4 0.6
-        via2 $x_vddd [dict get $rails VDDD] 0.4 0.6
-    }
-    return [dict create tracks_a $ta tracks_b $tb rails_a $ra rails_b $rb]
+    return [dict create tracks_a $ta tracks_c $tc rails_c $rc]
 }
 
 
@@ -407,7 +440,6 @@ proc draw_unit {} {
     r metal3 0.4 $y_high_top 27.26 [expr {$y_z2 + 2.0}]
     set ylow_plate [expr {$y_low0 - 0.2}]
     r metal3 4.2 $y_z1 60.4 $ylow_plate
-    r metal3 0.4 [expr {$y_high_top + 0.2}] 56.2 [expr {$y_z2 + 2.0}]
     # the left column of the lower block starts above the VDD pad
     r metal3 4.2 $y_z1 27.26 $ylow_plate
 
@@ -450,8 +482,8 @@ proc draw_unit {} {
     set zone_b [expr {$y_z2 + 1.0}]
     set tab_a [expr {[lindex $y_ca 1] + 0.85}]
     set tab_b [expr {[lindex $y_cb 0] - 0.85}]
-    set sa [switch_leg {p 38 VDD} {n 15 VSS} $cy_a 1 {*}$gya $xg_l $xg_r $zone_a $tab_a]
-    set sb [switch_leg {n 15 VSS} {p 38 VDD} $cy_b -1 {*}$gyb $xg_l $xg_r $zone_b $tab_b]
+    set sa [switch_leg {p 5 32 VDD} {n 4 16 VSS} $cy_a 1 {*}$gya $xg_l $xg_r $zone_a $tab_a]
+    set sb [switch_leg {n 4 16 VSS} {p 5 32 VDD} $cy_b -1 {*}$gyb $xg_l $xg_r $zone_b $tab_b]
 
     # supply zone A: VDD pad at the left spine, VSS sheet at the right spine, slice tabs
     lassign $sa vdd_a sw1_a vss_a sw2_a
@@ -473,6 +505,7 @@ proc draw_unit {} {
     r metal3 [expr {$xv - 1.3}] $y_z2 [expr {$xv + 1.3}] [expr {$y_z2 + 2.0}]
     via2 $xv $zone_b 1.6 1.6
     via3 $xv $zone_b 1.6 1.6
+    r metal3 0.4 [expr {$y_high_top + 0.2}] [expr {$xv - 1.8}] [expr {$y_z2 + 2.0}]
     r metal4 [expr {$xv - 1.3}] [lindex $y_band_high 0] 60.0 [expr {$y_z2 + 2.0}]
     set xs [expr {([lindex $vss_b 0] + [lindex $vss_b 1]) / 2.0}]
     via2 $xs $zone_b 1.6 1.6
@@ -488,16 +521,16 @@ proc draw_unit {} {
     set vddd_r 31.8
     set edge_low [expr {$y_phase0 - 0.3}]
     set edge_high [expr {$y_phase_top + 0.3}]
-    set pa [chain_rows 0.8 PHA p pai pan pax gpa $edge_low 1 $xph_l $xen_l $xg_l $vss_l $vddd_l]
-    set na [chain_rows 34.6 PHBB n nai nan nax gna $edge_low 1 $xph_r $xen_r $xg_r $vss_r $vddd_r]
-    set nb [chain_rows 0.8 PHAB n nbi nbn nbx gnb $edge_high -1 $xph_l $xen_l $xg_l $vss_l $vddd_l]
-    set pb [chain_rows 34.6 PHB p pbi pbn pbx gpb $edge_high -1 $xph_r $xen_r $xg_r $vss_r $vddd_r]
+    set pa [chain_rows 0.8 PHA p pa gpa $edge_low 1 $xph_l $xen_l $xg_l $vss_l $vddd_l]
+    set na [chain_rows 34.6 PHBB n na gna $edge_low 1 $xph_r $xen_r $xg_r $vss_r $vddd_r]
+    set nb [chain_rows 0.8 PHAB n nb gnb $edge_high -1 $xph_l $xen_l $xg_l $vss_l $vddd_l]
+    set pb [chain_rows 34.6 PHB p pb gpb $edge_high -1 $xph_r $xen_r $xg_r $vss_r $vddd_r]
 
     # VDDD islands in the channel
-    set lo [expr {[dict get $pa rails_b VSS] - 0.6}]
+    set lo [expr {[dict get $pa rails_c VSS] - 0.6}]
     r metal3 {*}[lrange $x_island 0 0] $lo {*}[lrange $x_island 1 1] [expr {$y_low_top + 1.3}]
     via3 [expr {([lindex $x_island 0] + [lindex $x_island 1]) / 2.0}] [expr {$y_low_top + 0.95}] 4.4 0.5
-    set hi [expr {[dict get $nb rails_b VSS] + 0.6}]
+    set hi [expr {[dict get $pb rails_c VSS] + 0.6}]
     r metal3 {*}[lrange $x_island 0 0] [expr {$y_high0 - 1.3}] {*}[lrange $x_island 1 1] $hi
     via3 [expr {([lindex $x_island 0] + [lindex $x_island 1]) / 2.0}] [expr {$y_high0 - 0.95}] 4.4 0.5
 
@@ -512,14 +545,14 @@ proc draw_unit {} {
 
     # channel verticals
     set gl [lindex $gya 0]; set gr [lindex $gya 1]
-    vwire metal1 $xg_l $gl [dict get $pa tracks_b gpa]
-    via1 $xg_l [dict get $pa tracks_b gpa]
-    vwire metal1 $xg_r $gr [dict get $na tracks_b gna]
-    via1 $xg_r [dict get $na tracks_b gna]
-    vwire metal1 $xg_l [dict get $nb tracks_b gnb] [lindex $gyb 0]
-    via1 $xg_l [dict get $nb tracks_b gnb]
-    vwire metal1 $xg_r [dict get $pb tracks_b gpb] [lindex $gyb 1]
-    via1 $xg_r [dict get $pb tracks_b gpb]
+    vwire metal1 $xg_l $gl [dict get $pa tracks_c gpa]
+    via1 $xg_l [dict get $pa tracks_c gpa]
+    vwire metal1 $xg_r $gr [dict get $na tracks_c gna]
+    via1 $xg_r [dict get $na tracks_c gna]
+    vwire metal1 $xg_l [dict get $nb tracks_c gnb] [lindex $gyb 0]
+    via1 $xg_l [dict get $nb tracks_c gnb]
+    vwire metal1 $xg_r [dict get $pb tracks_c gpb] [lindex $gyb 1]
+    via1 $xg_r [dict get $pb tracks_c gpb]
 
     vwire metal1 $xen_l [expr {$y_en0 - 0.2}] [dict get $nb tracks_a EN]
     via1 $xen_l [dict get $pa tracks_a EN]
