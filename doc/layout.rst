@@ -4,7 +4,7 @@ pa_array: the drawn bridge array
 The 31 bridge cells are drawn by one Magic Tcl script, layout/pa_array.tcl,
 from the kit's device generators (nfet_01v8, pfet_01v8 and cap_mim_m3_1
 through ``magic::gencell``). ``make layout`` writes build/layout/pa_array.gds
-in about 2 s. The cells stand in one row at a 60 µm pitch, with a 33 µm feed
+in about 3 s. The cells stand in one row at a 60 µm pitch, with a 33 µm feed
 corridor between cell 15 and cell 16 (counted from 0), where the phase lines
 and the enables enter. The array is 1893 µm by 259 µm (0.491 mm²).
 
@@ -24,9 +24,9 @@ Band               y (µm)       Contents
 OUTP bus           0 to 12      metal4 and metal5 in parallel, the full array length
 Slice A            14 to 29     the two pieces of XCA over the leg A switches
 Supply zone A      30 to 32     VDD pad, VSS sheet, switch-node tabs of slice A
-Lower block        33 to 111    XCD, XCD, XCDD rows; the leg A drivers under XCDD
+Lower block        33 to 111    XCD, XCD, XCDD rows; the leg A drivers from 75.6 up
 Phase band         113 to 146   PHA, PHBB, PHB, PHAB on metal3 between five shields
-Upper block        148 to 226   XCDD, XCD, XCD rows; the leg B drivers under XCDD
+Upper block        148 to 226   XCDD, XCD, XCD rows; the leg B drivers up to 184.0
 Supply zone B      228 to 230   as zone A, for leg B
 Slice B            231 to 245   the two pieces of XCB over the leg B switches
 OUTN bus           247 to 259   as the OUTP bus
@@ -35,7 +35,8 @@ OUTN bus           247 to 259   as the OUTP bus
 The stack is mirrored about the middle of the phase band, so leg A and leg B
 see the same wiring. Each slice's top plate steps straight onto its own bus,
 each leg's switches take VDD and VSS from the zone next to them, and each
-leg's drivers sit under the XCDD row next to the phase band. A channel from
+leg's drivers sit under the XCDD row next to the phase band and reach on
+into the middle XCD row. A channel from
 x = 26.3 µm to 33.7 µm runs up the middle of the cell with no MIM over it. It
 carries the gate lines from the drivers to the switches, the phase and enable
 taps, the driver supply vias and a VDDD island on metal3.
@@ -55,17 +56,26 @@ XCDD     49.85 x 49.85         4 pieces of 25.0 x 24.850    2485.0
 =======  ====================  ===========================  ============
 
 LVS merges parallel MIMs by area, so the pieces match the single schematic
-device. The output slices lie over the switches. Of the decoupling rows only
-XCDD has devices under it (the drivers); the XCD rows cover bare substrate,
-as the cell has nothing left to place under its 10 pF.
+device. The output slices lie over the switches. The drivers lie under the
+XCDD row and the inner half of the middle XCD row, and the outer XCD row of
+each block covers bare substrate. In the lower block the 31 enable tracks
+run under the middle XCD row, 3.4 µm clear of the lowest driver rail.
 
 Each transistor keeps its generator guard ring as its body tie. The switches
-are one generator call each (nf 38 and nf 15, 5 µm fingers). Their source
+are one generator call each (the pfet 32 fingers of 5 µm, the nfet 16
+fingers of 4 µm). Their source
 and drain bars run on metal2 onto 2 µm wide spines that reach the supply zone
 (VDD through via3 onto the XCD top plates, VSS onto the bottom-plate sheet)
-and the slice's bottom plate. The drivers are four chains of two rows each.
-Every terminal leaves on a metal1 riser to metal2 tracks on one side of its
-row, or to the VSS and VDDD rails on the other.
+and the slice's bottom plate. The drivers are four chains of three rows each. The row nearest the phase
+band holds the gated NAND, the next the two pre-drivers (one for the
+turn-off half of the final stage, one for the turn-on half), and the last
+the split final stage. Every terminal leaves on a metal1 riser to metal2
+tracks on one side of its row, or to the VSS and VDDD rails on the other.
+The NAND output and the two pre-driver outputs pass from row to row on
+metal1 verticals just past the end of the NAND and pre-driver rows. The
+pull-up chains are taller than the pull-down chains (their NAND stack
+device and turn-off pre-driver are 6 µm), so the VDDD island and the VSS
+crossings in the channel follow the pull-up chains.
 
 Phase lines and enables
 -----------------------
@@ -135,17 +145,20 @@ All figures below come from the extracted layout of this commit, in one run
 of ``signoff run signoff/pa_array.toml`` (DRC in the kit's KLayout deck and
 in Magic's full rules, LVS by Magic and netgen, capacitance extraction, the
 own rows at tt, ss and ff, and the planted fault). The run ended SIGNOFF
-PASS after 5 minutes (11.5 CPU minutes), its checks running side by side.
+PASS after 6 minutes 5 s of wall time, its checks running side by side.
 
 ==========================  ==============================================
 Check                       Result
 ==========================  ==============================================
-DRC (KLayout deck, Magic)   0 errors, 178 s for the whole array
-LVS                         match, 31 cells, 1240 transistors as drawn
-Extraction                  118 s (``signoff extract`` alone: 1 min 45 s)
-Own rows (phase-load        3 corners in 196 s
+DRC, KLayout deck          0 errors
+DRC, Magic full rules       0 errors (both decks 240 s for the whole array)
+LVS                         match, 143 s, 1364 transistors and 124 MIMs
+                            after merging (4898 transistor fingers and
+                            496 MIM pieces as drawn)
+Extraction                  142 s (``signoff extract`` alone: 2 min 6 s)
+Own rows (phase-load        3 corners in 239 s
 bench)
-Planted fault               caught by LVS, 102 s
+Planted fault               caught by LVS, 123 s
 ==========================  ==============================================
 
 The phase-load bench (benches/array_phase_load.sp) disables every cell,
@@ -155,9 +168,9 @@ takes, wiring and NAND inputs together:
 =======  ========  ========  ========  ========  ================  ================
 Corner   PHA       PHAB      PHB       PHBB      PHA against PHAB  PHB against PHBB
 =======  ========  ========  ========  ========  ================  ================
-tt       0.943 pF  0.933 pF  0.876 pF  0.882 pF  1.04 %            0.62 %
-ss       0.943 pF  0.934 pF  0.877 pF  0.882 pF  1.01 %            0.59 %
-ff       0.938 pF  0.928 pF  0.872 pF  0.878 pF  1.09 %            0.68 %
+tt       0.887 pF  0.879 pF  0.825 pF  0.825 pF  0.86 %            0.01 %
+ss       0.888 pF  0.882 pF  0.825 pF  0.827 pF  0.72 %            0.17 %
+ff       0.883 pF  0.875 pF  0.821 pF  0.820 pF  0.98 %            0.11 %
 =======  ========  ========  ========  ========  ================  ================
 
 The own rows phase_pair_a and phase_pair_b hold each pair within 2 % of its
@@ -168,27 +181,31 @@ Extracted wiring capacitance, total of each net to every other net:
 ==========================  =====================  =========================
 Net                         Extracted              Schematic estimate
 ==========================  =====================  =========================
-PHA, PHAB                   745 fF, 739 fF         279 fF (9 fF a cell)
-PHB, PHBB                   679 fF, 681 fF         279 fF
-OUTP, OUTN                  2759 fF, 2760 fF       none
-switch node (each cell)     171 fF                 42 fF
-pull-up gate (each cell)    51 fF (gpa), 49 fF     8 fF
-pull-down gate (each cell)  34 fF (gna), 37 fF     4 fF
+PHA, PHAB                   745 fF, 732 fF         279 fF (9 fF a cell)
+PHB, PHBB                   680 fF, 674 fF         279 fF
+OUTP, OUTN                  2757 fF, 2758 fF       none
+switch node (each cell)     162 fF                 42 fF
+pull-up gate (each cell)    48 fF (gpa), 41 fF     8 fF
+pull-down gate (each cell)  30 fF (gna), 36 fF     4 fF
 EN0 (longest), EN15         287 fF, 94 fF          none
 ==========================  =====================  =========================
 
-The switch node's 171 fF splits into 73 fF to its own output bus (in
-parallel with the slice, which is 1.53 pF), 48 fF to VDD and 36 fF to VSS
-(the switches' supply bars and spines under the bottom plate), and 14 fF to
-the gates. So 84 fF of each switch node is charged from the supply every
-cycle, twice the schematic's estimate.
+The schematic estimates are the wire loads that the driver sizing assumed,
+which the LVS copy of pa_cell leaves out. The gate figures vary by less than
+1 fF from cell to cell. The switch node's 162 fF (cell 15) splits into
+72 fF to its own output bus (in parallel with the slice, which is 1.53 pF),
+41 fF to VDD and 36 fF to VSS (the switches' supply bars and spines under
+the bottom plate), and 13 fF to the gates. So 77 fF of each switch node is
+charged from the supply every cycle, 1.8 times the schematic's estimate.
+The gate loads are five to nine times the estimates, mostly to VSS and
+VDD.
 
-Each phase line carries about 0.9 pF in all, close to twice the 500 fF that
-pa_clkgen's output stages were sized for ("pa_clkgen: the two-phase clock
-generator", section Drivers and phase lines). Of the wiring, 315 fF to
-351 fF is to VDDD (the shields and the metal5 above) and 236 fF to 255 fF
+Each phase line carries 0.82 pF to 0.89 pF in all, 1.6 to 1.8 times the
+500 fF that pa_clkgen's output stages were sized for ("pa_clkgen: the two-phase clock
+generator", section Drivers and phase lines). Of the wiring, 312 fF to
+345 fF is to VDDD (the shields and the metal5 above) and 235 fF to 256 fF
 to VSS. With 22.4 Ω of line to the farthest tap and about
-0.47 pF on each half, the far cells lag the corridor by about 0.5 RC = 5 ps,
+0.43 pF on each half, the far cells lag the corridor by about 0.5 RC = 5 ps,
 a hand estimate from these figures that no simulation has checked yet.
 
 Wiring resistance for pa_core
@@ -220,9 +237,9 @@ tied to its pads at the middle only, and 0.6 % with two taps.
 
 Inside each cell the switch spines add, per leg, 0.52 Ω (VDD spine, 8.4 µm
 of 2 µm metal2) plus 0.57 Ω (switch-node spine) to the pull-up path, and
-0.68 Ω plus 0.41 Ω to the pull-down path. A conducting pair of one pull-up
+0.66 Ω plus 0.43 Ω to the pull-down path. A conducting pair of one pull-up
 and one pull-down therefore gains about 2.2 Ω per cell, 0.07 Ω for the
-array, against the 1.07 Ω of the switches themselves. The phase lines are
+array, against the 1.18 Ω of the switches themselves. The phase lines are
 1.41 Ω per cell pitch (2 µm of metal3).
 
 Planted fault
@@ -248,6 +265,9 @@ Not done
 - The OUTN bus runs along the far edge of the array, not beside OUTP along
   the pad side, because the cell is mirrored about the phase band. Its pads
   must reach it round the array ends or through the top level.
-- pa_clkgen was sized for about half of the phase-line load drawn here.
+- pa_clkgen was sized for 500 fF a phase line, against the 0.82 pF to
+  0.89 pF drawn here.
+- The drawn gate and switch-node loads are well above the estimates the
+  driver sizing used (table above), and no driver run has used them yet.
 - Antenna rules and density are not checked. CI must run ``make layout``
   before ``signoff run signoff/pa_array.toml``.
