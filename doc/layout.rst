@@ -87,8 +87,10 @@ at the corridor, so the far taps are about 950 µm and 890 µm of line from
 the feed. The order from the OUTP side is PHA, PHBB, PHB, PHAB. The leg A
 drivers (PHA and PHBB) take their taps down and the leg B drivers (PHB and
 PHAB) up. As the stack is mirrored, PHA and PHAB have taps of the same length
-and shape, and so have PHB and PHBB. The pull-up chains (PHA, PHB) sit left
-of the channel and the pull-down chains right of it, in both halves.
+and shape, and so have PHB and PHBB. The chains on PHA and PHAB sit left of
+the channel and the chains on PHB and PHBB right of it, so each line and its
+complement feed mirrored chains of the other kind (a pull-up chain on PHA
+against a pull-down chain on PHAB).
 
 In the corridor the four feeds come down on metal1 from the OUTN edge, 2 µm
 clear of the enable feeds. A feed to a lower line is longer, so it is wider
