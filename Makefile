@@ -28,7 +28,7 @@ check: test layout
 
 # mode-change benches at typical, outside CI, for the datasheet
 misuse:
-	$(SIGNOFF) sim benches/outside.toml misuse_reset misuse_restart --corner tt
+	$(SIGNOFF) sim benches/outside.toml misuse_reset misuse_restart startup --corner tt
 
 clean:
 	rm -rf build

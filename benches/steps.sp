@@ -3,13 +3,13 @@ steps: coil power rise from code-1 to code, one more cell enabled partway throug
 .param code=31
 
 * The run starts steady at code-1 and enables cell code-1 a quarter period after the
-* sixth period ends, while CLK is high. The rise is the coil power of the last period
+* twelfth period ends, while CLK is high. The rise is the coil power of the last period
 * against that of the last period before the enable.
 .control
 set num_threads=1
 alterparam step=0
 alterparam late=1
-alterparam tlate=6.31n
+alterparam tlate=12.43n
 reset
 save i(vcoil)
 tran 1p 20.2n 0 10p
@@ -19,8 +19,8 @@ let ph = 2*pi*990e6*time
 let ic = i(vcoil)
 let p = vector(4)
 let first = vector(4)
-let first[0] = 4*n
-let first[1] = 5*n
+let first[0] = 10*n
+let first[1] = 11*n
 let first[2] = 18*n
 let first[3] = 19*n
 let k = 0

@@ -67,8 +67,9 @@ XCD VDD VSS sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6 $ 10 pF, 310 pF in the arra
 XCDD VDDD VSS sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pF, ten times the charge of one driver edge
 
 * begin estimated wire loads
-* Extraction of the drawn array (doc/layout.rst) gave these per cell. LVS reads the cell
-* without the lines between the begin and end marks (make layout).
+* The first extraction of the drawn array gave these per cell, within 15% of the present
+* one (doc/layout.rst). LVS reads the cell without the lines between the begin and end
+* marks (make layout).
 CSA swa VSS 98f $ slice bottom plate and drain wiring to the supplies and gates
 CSB swb VSS 98f
 COA swa OUTP 73f $ drain wiring under the OUTP bus

@@ -49,7 +49,7 @@ holds B-high. The operating point then sets it:
 * .ic on the board nodes and on the node between Ca and its ESR, for the Cb
   and Ca voltages,
 * a current source across the coil inductance and a voltage source in each
-  output bondwire, both zero after 1 ps, which set the coil and bondwire
+  output bondwire, both zero after 2 ps, which set the coil and bondwire
   currents in the operating point, where the inductors are shorts.
 
 The block of parameters in the harness is written by
@@ -102,11 +102,13 @@ power      16           coil_dbm, efficiency_pct, supply_mw, settle_db,
                         supply excursion, diode current, pad_margin_v,
                         pad_drift_mv, first_edge_ps
 off        5            coil_dbm at code 0
-steps      2 x 16       step_db from code-1 to code, settle_db
+steps      6 + 14       step_db from code-1 to code, settle_db; one start
+                        at code-1, cell code-1 enabled after period 6
 harmonic   2 x 6        h2_dbc, the worse of 49.5% and 50.5% CLK duty
 trim       3 x 16       trimmed_dbm (command, wptdrive/trim.py)
 clkgen     8            duty_skew_ps and the block's timing
 pad        40           one pad's mean drift, kit against bench diodes
+gate_gap   6            gap_min_ps, phase and enable edges
 =========  ===========  =============================================
 
 Pads

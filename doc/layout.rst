@@ -255,14 +255,27 @@ expects LVS to fail, which it does.
 Not done
 --------
 
-- The models configuration still simulates the schematic array. The
-  extracted netlist has not been simulated in any power bench, so no coil
-  power or efficiency figure comes from the extracted layout yet.
-- The schematic array is now 31 plain cells, without its estimated
-  phase-line and supply wiring, and pa_cell lost its estimated wire loads,
-  because LVS of the array refuses ideal capacitors. The schematic runs of
-  signoff/libwptdrive.toml are without both until the extracted array
-  replaces the schematic one.
+- The models configuration still simulates the schematic array. Its
+  extracted netlist, as signoff writes it, has every finger as a device of
+  its own (5,208 transistors against 1,116 in the schematic of the first
+  drawing), and a 16-period power run of it at tt did not finish within
+  signoff's 30-minute limit, where the schematic run takes under 4 CPU
+  minutes. So no coil power or efficiency figure comes from the extracted
+  layout yet. Magic can write the same extraction with parallel fingers
+  merged (``ext2spice merge aggressive`` after ``port makeall`` and
+  ``readspice``), one device with M= per schematic device and the
+  schematic's port order, and signoff's pex check accepted it through the
+  ``extracted`` key in a trial copy of this configuration. Its internal nets
+  keep Magic's names, so the gates and switch nodes that the benches probe
+  need labels in the script first. No bench has run on it yet.
+- Until then the schematic carries the drawn array's wiring as estimates.
+  pa_cell has the extracted switch-node and gate loads of the first drawing
+  between the marks ``begin estimated wire loads`` and ``end estimated wire
+  loads``, which ``make layout`` strips from the copy that LVS reads
+  (build/lvs/pa_cell.spice). pa_core has each phase line as its 12.2 Ω feed
+  and its extracted capacitance, and the buses and straps as the
+  quarter-point resistances above. The switch spines inside the cells
+  (0.07 Ω for the array) are not in the estimates.
 - No resistance extraction has been run to check the estimates above.
 - The OUTN bus runs along the far edge of the array, not beside OUTP along
   the pad side, because the cell is mirrored about the phase band. Its pads
@@ -270,6 +283,7 @@ Not done
 - pa_clkgen was sized for 500 fF a phase line, against the 0.82 pF to
   0.89 pF drawn here.
 - The drawn gate and switch-node loads are well above the estimates the
-  driver sizing used (table above), and no driver run has used them yet.
-- Antenna rules and density are not checked. CI must run ``make layout``
-  before ``signoff run signoff/pa_array.toml``.
+  driver sizing used (table above). With them in the schematic the
+  efficiency at tt falls from 42.9% to 38.0% (power bench, schematic).
+- Antenna rules and density are not checked. ``make check`` runs
+  ``make layout`` before ``signoff run signoff/pa_array.toml``.

@@ -131,22 +131,20 @@ a run whose last line is SIGNOFF PASS is signed off. Until then its last line
 is SIGNOFF OPEN, and everything that is not met or not built yet stands in
 signoff/pending with a plain reason.
 
-Set-up, from a clone:
+Set-up, from a clone, on a machine with `signoff` and Magic installed:
 
-    python3 -m pip install pytest numpy
+    python3 -m pip install pytest==9.2.0 numpy==2.4.6
     make check
 
-`make` alone runs the full-code power bench at typical and prints its figures.
-`make layout` draws the array into build/layout with Magic, and
-`signoff run signoff/pa_array.toml` checks it.
-`make check` runs the unit tests and `signoff run` on signoff/libwptdrive.toml.
-`.ci/run` does both set-up steps.
+`.ci/run` installs ngspice, Icarus Verilog, netgen and KLayout from Debian
+where they are missing, installs the pip packages and runs `make check`.
+`make check` runs the unit tests, draws the array (`make layout`), and runs
+`signoff run` on signoff/pa_array.toml (DRC, LVS and extraction of the drawn
+array, and its planted fault) and on signoff/libwptdrive.toml (every
+specification row). `make` alone runs the full-code power bench at typical.
+`make misuse` runs the mode-change benches at typical, outside CI.
 
-One whole run of `.ci/run` took 25 minutes on 8 cores (168 CPU minutes).
-It simulates about 1,120 periods of the whole circuit in 56 ngspice sessions,
-so about 9 CPU seconds per simulated period, each session's model set-up
-included. The steps bench (23 codes, two runs of 16 periods each) simulates
-two thirds of those periods.
+CPU_PLACEHOLDER
 
 ## Documents
 
