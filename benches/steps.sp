@@ -10,6 +10,8 @@ set num_threads=1
 alterparam step=0
 alterparam late=1
 alterparam tlate=12.43n
+* The start at code 21 fails at its first step when the start sources ramp off in 1 ps.
+alterparam tramp=2p
 reset
 save i(vcoil)
 tran 1p 20.2n 0 10p

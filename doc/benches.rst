@@ -49,7 +49,7 @@ holds B-high. The operating point then sets it:
 * .ic on the board nodes and on the node between Ca and its ESR, for the Cb
   and Ca voltages,
 * a current source across the coil inductance and a voltage source in each
-  output bondwire, both zero after 2 ps, which set the coil and bondwire
+  output bondwire, both zero after 1 ps (2 ps in the steps bench), which set the coil and bondwire
   currents in the operating point, where the inductors are shorts.
 
 The block of parameters in the harness is written by

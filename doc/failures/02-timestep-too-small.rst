@@ -50,3 +50,13 @@ A start that put both pads 0.1 V past the rails at t = 0 also failed at the
 first time step (43 fs), with either kind of diode. The benches now start the
 CLK source at 180 ps, which moves the start away from the pads' extremes
 (doc/benches.rst).
+
+With the new cell and the drawn array's wire estimates, the steps run at
+code 22 (start at code 21, pads 0.12 V past the rails at t = 0) stopped at
+1.5 ps, on the die VDD node, just after the start sources ramp off in 1 ps.
+With a 2 ps ramp it goes through, but the same change made the ss power run
+stop at 1.19 ns on the same node. The steps bench therefore ramps its start
+sources off over 2 ps and every other bench over 1 ps. Why the start is this
+sensitive is not known. The undamped ring of the die rails (failure note
+"Supply excursion and ringing of the decoupling") is a candidate that no run
+has tested.
