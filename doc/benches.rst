@@ -184,3 +184,30 @@ The supply power, and with it the efficiency, has not settled after 16
 periods. At tt the efficiency is 0.7% above the 16-period figure (270 mW of
 supply then, 265 mW from 40 periods on), at ss 0.18% below it (40.15% then),
 and at ff 0.19% above it. No run slowed down or stopped with the bench diodes.
+
+These long runs were made with the first-cut cell, before the split drivers
+and the drawn array's wire estimates, and have not been repeated since.
+
+Mode-change benches
+-------------------
+
+Three benches outside CI (benches/outside.toml, ``make misuse``) break the
+host's start-up and mode sequence of the README on purpose, for the
+datasheet. They share the harness: ``late`` and ``tlate`` drop or add enables
+during the run, and ``tstop`` and ``tgo`` hold the host's CLK low between two
+instants at which the pulse is low.
+
+================  ==============================================================
+Bench             Event
+================  ==============================================================
+misuse_reset      steady at full code, then all 31 enables fall together after
+                  four periods, as rst_n does
+misuse_restart    steady at full code, then CLK held low for 1 µs and restarted
+startup           every enable high from t = 0 with CLK held low, so the cells
+                  rest in their B-high state with the pads at VDD/2, and CLK
+                  starting at 2.2 ns
+================  ==============================================================
+
+Each prints the pad range over the ten periods after the event, how far a
+pad goes past VDD or below VSS, and the worst per-period mean of the ESD
+diode currents. The results stand in the README.

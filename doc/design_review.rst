@@ -154,8 +154,9 @@ review of the plan's revisions after it. Figures are from the schematic.
        narrowed to 64 um and 160 um (doc/sizing.rst, with the loss budget
        of one tt run). With the first cut's wire estimates this gave 42.9%
        at tt. With the estimates taken from the drawn array (switch node
-       171 fF, gates 50 fF and 35 fF, phase lines 0.7 pF) it gives 38.2%
-       at tt, so the row is not met.
+       171 fF, gates 50 fF and 35 fF, phase lines 0.7 pF) it gives 38.0%
+       at tt, 36.4% at ss and 38.4% at ff (.ci/run of commit 71bc6a0), so
+       the row is not met.
      - Row efficiency (power bench), in signoff/pending. The loss budget
        in doc/sizing.rst. Not yet run on the extracted array.
    * - 2
@@ -181,7 +182,8 @@ review of the plan's revisions after it. Figures are from the schematic.
        input. The buffer alone spreads by sigma 12.6 ps (benches/clkbuf.sp,
        outside CI).
      - clkgen bench and row clkgen_duty_skew; row second_harmonic, still
-       missed (-21.5 dBc worst with the previous cell), in signoff/pending.
+       missed (-22.6 dBc worst of 16, .ci/run of commit 71bc6a0), in
+       signoff/pending.
    * - 4
      - The code-26 steps run stops at 4.82 ns; a 40-period tt power run
        slows to sub-picosecond steps after 34 ns.
@@ -189,7 +191,9 @@ review of the plan's revisions after it. Figures are from the schematic.
      - Both came from the kit diodes (finding 2). With the bench diodes and
        signoff's default tolerances the code-26 and code-27 runs and a
        40-period power run go through.
-     - Row code_steps at every code; doc/failures on the timestep.
+     - Row code_steps, met at all 23 codes (0.27 dB to 1.14 dB); doc/failures
+       on the timestep. The steps bench ramps its start sources off over
+       2 ps, because the start at code 21 failed with 1 ps.
    * - 5
      - Die rails move 266 mV at tt and 403 mV at ss; 310 pF against 150 pH
        resonates near 740 MHz.
@@ -227,9 +231,11 @@ review of the plan's revisions after it. Figures are from the schematic.
        starts a step cost 32 periods.
      - CI time
      - One start a step: the run starts at code-1 and enables one more cell
-       after the eighth period. Runs at codes 10 and 31 (tt) still changed
-       by 0.035 dB a period 13 periods after the step, because the coil
-       mode beats with the drive, so the bench measures 16 periods after it.
+       after the twelfth period, and measures eight periods after it, 20
+       periods in all. With the first cut's cell, runs at codes 10 and 31
+       (tt) still changed by 0.035 dB a period 13 periods after the step.
+       With the new cell the network settles faster at full code (0.009 dB
+       at code 31) but still creeps below it (0.036 dB at code 9).
      - Row steps_settled, in signoff/pending; CPU minutes in the README.
    * - 13
      - The whole CI run passes 150 CPU minutes once the harmonic bench runs
@@ -256,12 +262,13 @@ point treats the coil inductance as a short, so at that instant it forces the
 Ca voltage to equal the Cb voltage, which the steady state does not. The
 benches instead start from an operating point that holds every reactive
 state of the output network at its steady value, with two start sources that
-are zero after 1 ps (doc/benches.rst).
+ramp to zero over 1 ps (doc/benches.rst).
 
-The plan budgets 0.5% of duty error to the clock at the pin, but the kit
-clkbuf_4 that models the host's buffer spreads by about +-35 ps (3.5%) under
-mismatch on its own. The harmonic bench therefore fails second_harmonic in 13
-of 16 samples (doc/failures), and the row stands in signoff/pending.
+The plan budgets 0.5% of duty error to the clock at the pin, but in the first
+cut the kit clkbuf_4 that modelled the host's buffer spread by about +-35 ps
+(3.5%) under mismatch on its own, and the harmonic bench failed
+second_harmonic in 13 of 16 samples (doc/failures). The benches now drive the
+pin directly (review of the first cut, finding 3).
 
 The plan's settling test (0.01 dB between the last two periods) can pass at a
 turning point of the slow envelope. The coil mode rings at 946 MHz against

@@ -284,6 +284,7 @@ Not done
   0.89 pF drawn here.
 - The drawn gate and switch-node loads are well above the estimates the
   driver sizing used (table above). With them in the schematic the
-  efficiency at tt falls from 42.9% to 38.0% (power bench, schematic).
+  efficiency at tt falls from 42.9% to 38.0% (power bench at tt on the
+  schematic, the second figure from the .ci/run of commit 71bc6a0).
 - Antenna rules and density are not checked. ``make check`` runs
   ``make layout`` before ``signoff run signoff/pa_array.toml``.

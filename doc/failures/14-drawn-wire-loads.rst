@@ -7,7 +7,7 @@ power bench gave 42.9% at tt on the schematic. With the loads that extraction
 of the drawn array gave (171 fF on each switch node, of which 73 fF goes to
 its own output bus, 50 fF and 35 fF on the gates, 0.68 pF to 0.74 pF a phase
 line with a 12.2 ohm feed) the same bench gave 38.0% at tt, 36.4% at ss and
-38.4% at ff, with 20.09 dBm at tt. VDDD rose from 110 mW to 129 mW at tt and
+38.4% at ff, with 20.09 dBm at tt (.ci/run of commit 71bc6a0). VDDD rose from 110 mW to 129 mW at tt and
 the bridge from 134 mW to 138 mW.
 
 Cause: the gate wiring adds 73 fF to each leg, 4.5 pF over the 62 legs, so

@@ -55,57 +55,59 @@ corner (doc/clkgen.rst).
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet). Corners: tt
-(1.8 V, 27 °C), ss (1.62 V, 85 °C, high R and C), ff (1.98 V, -40 °C, low R
-and C). The rows of the power, off, trim, clkgen and harmonic benches, and codes 26
-and 27 of the steps bench, come from single runs of each bench with this commit
-(`signoff sim signoff/libwptdrive.toml BENCH --corner C`), with CLK at the pin
-and the bench ESD diodes. The other steps and the logic rows come from one
-earlier run of `.ci/run` on a clean clone, with the kit clock buffer in front
-of CLK and the kit ESD diodes, and were not run again.
+Every figure below comes from the schematic, from one run of `.ci/run` on a
+clean clone of commit 71bc6a0, whose circuits, benches and configurations
+this commit keeps. The array is drawn and passes DRC and LVS
+(doc/layout.rst), but no bench simulates its extracted netlist yet. The
+schematic carries the drawn array's wiring as estimates instead: the
+extracted switch-node and gate loads in pa_cell, and the phase lines, buses
+and straps lumped in pa_core. Corners: tt (1.8 V, 27 °C), ss (1.62 V, 85 °C,
+high R and C), ff (1.98 V, -40 °C, low R and C).
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| coil_power, function_typical (power bench) | ≥ 18 dBm, ≥ 20 dBm at tt | 20.33 dBm | 19.13 dBm | 21.33 dBm | met |
-| efficiency (power bench) | ≥ 40 % | 39.90 % | 40.15 % | 40.21 % | pending: 40.58 % at tt and 39.97 % at ss after 150 periods |
-| efficiency_typical (stretch) | ≥ 50 % | 39.90 % | | | missed, gates nothing |
-| supply_power (power bench) | ≤ 300 mW at tt | 270 mW | 204 mW | 338 mW | met |
-| function_off (off bench, code 0) | ≤ -30 dBm | -149 dBm | -140 dBm | -91 dBm | met |
-| trimmed_power (trim command) | 15.5 to 16.5 dBm | 16.14 dBm (code 19) | 16.20 dBm (code 22) | 16.20 dBm (code 17) | met |
-| code_steps (steps bench, codes 9 to 31) | ≥ 0.05 dB | 0.27 dB to 1.01 dB (earlier run), 0.337 dB and 0.322 dB at codes 26 and 27 | | | pending: the other codes not run again |
-| second_harmonic (harmonic bench, 16 samples) | ≤ -26 dBc | -21.5 dBc worst, -27.3 dBc best, 12 of 16 over | | | pending |
-| logic_bench, logic_reset (Icarus, earlier run) | 0 | 0, 0 | | | met |
+| coil_power, function_typical (power bench) | ≥ 18 dBm, ≥ 20 dBm at tt | 20.09 dBm | 18.62 dBm | 21.17 dBm | met |
+| efficiency (power bench) | ≥ 40 % | 38.0 % | 36.4 % | 38.4 % | pending |
+| efficiency_typical (stretch) | ≥ 50 % | 38.0 % | | | missed, gates nothing |
+| supply_power (power bench) | ≤ 300 mW at tt | 268 mW | 200 mW | 341 mW | met |
+| function_off (off bench, code 0) | ≤ -30 dBm | -141.7 dBm | -132.4 dBm | -92.0 dBm | met |
+| trimmed_power (trim command) | 15.5 to 16.5 dBm | 15.93 dBm (code 19) | 16.18 dBm (code 23) | 16.03 dBm (code 17) | met |
+| code_steps (steps bench, codes 9 to 31) | ≥ 0.05 dB | 0.266 dB (code 31) to 1.141 dB (code 9) | | | met |
+| second_harmonic (harmonic bench, 16 samples) | ≤ -26 dBc | -22.57 dBc worst, -28.51 dBc best, 12 of 16 over | | | pending |
+| logic_bench, logic_reset (Icarus) | 0 | 0, 0 | | | met |
 | model_code_steps, model_agreement | | | | | pending: model not built |
 | flow_violations, slack_slow, slack_fast | | | | | pending: flow not built |
 | clkgen_duty_skew (own row, clkgen bench) | ≤ 2 ps | 0.85 ps | 0.80 ps | 0.43 ps | met |
-| power_settled (own row) | ≤ 0.01 dB | 0.0026 dB | 0.0081 dB | 0.0011 dB | met |
-| steps_settled (own row, codes 9 to 31) | ≤ 0.01 dB | up to 0.029 dB (earlier run), 0.0146 dB and 0.0129 dB at codes 26 and 27 | | | pending |
-| trim_settled (own row) | ≤ 0.01 dB | 0.026 dB | 0.0094 dB | 0.024 dB | pending at tt and ff |
-| pad_margin (own row, power bench) | ≥ 0 V | 0.366 V | 0.388 V | 0.341 V | met |
-| pad_margin_hot (own row, ff at 85 °C) | ≥ 0 V | | | 0.200 V | met |
+| gate_overlap (own row, gate_gap bench) | ≥ 0 ps | 24.7 ps | 31.3 ps | 11.1 ps | met |
+| power_settled (own row) | ≤ 0.01 dB | 0.0006 dB | 0.0149 dB | 0.0003 dB | pending at ss |
+| steps_settled (own row, codes 9 to 31) | ≤ 0.01 dB | 0.0062 dB to 0.0363 dB, 22 codes over | | | pending |
+| trim_settled (own row) | ≤ 0.01 dB | 0.0048 dB | 0.0149 dB | 0.0149 dB | pending at ss and ff |
+| pad_margin (own row, power bench) | ≥ 0 V | 0.399 V | 0.434 V | 0.373 V | met |
+| pad_margin_hot (own row, ff at 85 °C) | ≥ 0 V | | | 0.235 V | met |
+| array_area and phase-line load (pa_array, drawn) | | 0.491 mm² | | | met, SIGNOFF PASS |
+
+The drivers and the clock generator take 129 mW at tt, against 104 mW in the
+coil and 139 mW for the bridge. The drawn array's gate and phase-line wiring
+cost about 20 mW of that: with the first cut's smaller wire estimates the
+same cell gave 42.9 % at tt (doc/failures, drawn wire loads). The loss
+budget is in doc/sizing.rst.
 
 Figures that the datasheet will need, from the same power runs at full code:
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Supply power from VDD (bridge) | 145 mW | 105 mW | 184 mW |
-| Supply power from VDDD (drivers, clock generator) | 125 mW | 99 mW | 153 mW |
-| Pad voltage, lowest and highest | -0.35 V, 2.17 V | -0.37 V, 1.98 V | -0.45 V, 2.51 V |
-| Kit diode drop at 1 mA, bottom and top | 0.722 V, 0.850 V | 0.640 V, 0.703 V | 0.807 V, 0.979 V |
-| Peak pad ESD diode current (junction displacement) | 14.2 mA | 11.1 mA | 15.5 mA |
-| Worst slice voltage (cells 0 and 30, all enabled) | 0.39 V | 0.41 V | 0.55 V |
-| Worst switch VDS (cell 0, from the pins) | 1.89 V | 1.62 V | 2.08 V |
-| Switch-node rise and fall, 20 % to 80 % | 56 ps, 23 ps | 94 ps, 34 ps | 25 ps, 17 ps |
-| Worst supply excursion after the first period | 329 mV | 366 mV | 268 mV |
-
-Note that the supply power has not settled after the 16 periods of the power
-bench, although the coil power has to 0.01 dB. A 40-period run at tt gave
-265 mW and 40.58 % against 270 mW and 39.90 % after 16 periods, and a
-150-period run at ss gave 39.97 % against 40.15 % (doc/benches.rst, long
-runs).
+| Figure | tt | ss | ff | ff at 85 °C |
+|---|---|---|---|---|
+| Supply power from VDD (bridge) | 139 mW | 97 mW | 180 mW | 175 mW |
+| Supply power from VDDD (drivers, clock generator) | 129 mW | 103 mW | 161 mW | 171 mW |
+| Pad voltage, lowest and highest | -0.36 V, 2.19 V | -0.39 V, 1.92 V | -0.43 V, 2.48 V | -0.39 V, 2.45 V |
+| Kit diode drop at 1 mA, bottom and top | 0.722 V, 0.850 V | 0.640 V, 0.703 V | 0.807 V, 0.979 V | 0.640 V, 0.703 V |
+| Peak pad ESD diode current (junction displacement) | 10.9 mA | 8.7 mA | 12.8 mA | 11.9 mA |
+| Worst slice voltage (cells 0 and 30, all enabled) | 0.40 V | 0.46 V | 0.47 V | 0.47 V |
+| Worst switch VDS (cell 0, from the pins) | 1.80 V | 1.59 V | 2.05 V | 2.02 V |
+| Switch-node rise and fall, 20 % to 80 % | 68 ps, 31 ps | 142 ps, 52 ps | 40 ps, 21 ps | 33 ps, 24 ps |
+| Worst supply excursion after the first period | 327 mV | 363 mV | 271 mV | 255 mV |
 
 The kit's MIM model is valid up to 5.0 V across a slice, and its 1.8 V
-transistor models up to 1.95 V, which the worst VDS at ff exceeds by 0.13 V.
+transistor models up to 1.95 V, which the worst VDS at ff exceeds by 0.10 V.
 The slice voltage above is at full code, where no cell is disabled. A disabled
 slice sits at -VDD/2 plus the pad swing, so it reaches about 2.5 V; no bench
 prints it yet.
@@ -122,6 +124,19 @@ the bias restores, with a time constant of about 150 ns:
    cycles, which is 1 µs at its maximum clk of 32 MHz.
 3. Before asserting rst_n or stopping CLK, write code 0 and wait for
    settled. settled is low in the same cycle as a code write.
+
+The mode-change benches (`make misuse` on the circuits of commit 71bc6a0,
+outside CI, tt, schematic) show what happens when the sequence is broken.
+Each starts from a steady state and watches the pads for ten periods after
+the event. Diode conduction is the
+ESD diode current averaged over a period, which cancels the junctions'
+displacement current.
+
+| Case | Bench | Pad range | Past the rail | Diode conduction, worst period |
+|---|---|---|---|---|
+| rst_n asserted at full code (all enables fall at once) | misuse_reset | -1.06 V to 2.13 V | 1.05 V below VSS | 22.3 mA |
+| Full code applied before CLK runs, then CLK starts | startup | -1.04 V to 2.93 V | 1.07 V above VDD | 4.0 mA |
+| CLK stopped for 1 µs at full code and restarted | misuse_restart | RESTART_RANGE | RESTART_PAST | RESTART_MA |
 
 ## Sign-off
 
@@ -144,7 +159,16 @@ array, and its planted fault) and on signoff/libwptdrive.toml (every
 specification row). `make` alone runs the full-code power bench at typical.
 `make misuse` runs the mode-change benches at typical, outside CI.
 
-CPU_PLACEHOLDER
+One whole run of `.ci/run` on a clean clone of commit 71bc6a0 took 19
+minutes on 8 cores and 100 CPU minutes (98.2 user, 1.7 system), against the
+ceiling of 150. The drawn array's checks (DRC in both decks, LVS,
+extraction, the phase-load rows and the layout fault) took about 15 CPU
+minutes of that in an earlier run of signoff/pa_array.toml alone. The rest
+simulates about 860 periods of the whole circuit in about 65 ngspice
+sessions, so about 6 CPU seconds per simulated period, each session's model
+set-up included. The steps bench (23 codes of 20 periods) is about half of
+those periods, the harmonic bench (16 samples of two 6-period runs) a
+quarter.
 
 ## Documents
 
