@@ -14,7 +14,8 @@ save v(outp) v(outn) v(vddp) v(vssp) i(vdnp) i(vdpp) i(vdnn) i(vdpn)
 tran 1p 1013.2n 0 10p
 linearize
 let n = 1010
-let a = 1003*n
+* first sample of the restart, at tgo
+let a = 1003100
 let last = length(time) - 1
 let over_top = max(vecmax(v(outp)[a,last] - v(vddp)[a,last]), vecmax(v(outn)[a,last] - v(vddp)[a,last]))
 let under_bottom = max(vecmax(v(vssp)[a,last] - v(outp)[a,last]), vecmax(v(vssp)[a,last] - v(outn)[a,last]))

@@ -55,9 +55,10 @@ corner (doc/clkgen.rst).
 
 ## Results
 
-Every figure below comes from the schematic, from one run of `.ci/run` on a
-clean clone of commit 71bc6a0, whose circuits, benches and configurations
-this commit keeps. The array is drawn and passes DRC and LVS
+Every figure below comes from the schematic, from the run of `.ci/run` on a
+clean clone of commit f7c9325, whose circuits, benches and configurations
+this commit keeps. An earlier run on commit 71bc6a0, with the same circuits,
+gave the same figures. The array is drawn and passes DRC and LVS
 (doc/layout.rst), but no bench simulates its extracted netlist yet. The
 schematic carries the drawn array's wiring as estimates instead: the
 extracted switch-node and gate loads in pa_cell, and the phase lines, buses
@@ -79,6 +80,7 @@ high R and C), ff (1.98 V, -40 °C, low R and C).
 | flow_violations, slack_slow, slack_fast | | | | | pending: flow not built |
 | clkgen_duty_skew (own row, clkgen bench) | ≤ 2 ps | 0.85 ps | 0.80 ps | 0.43 ps | met |
 | gate_overlap (own row, gate_gap bench) | ≥ 0 ps | 24.7 ps | 31.3 ps | 11.1 ps | met |
+| clkgen_skew_cold, clkgen_skew_hot_low (own rows, clkgen bench at the crossings) | ≤ 2 ps | | 21.3 ps (-40 °C) | 11.8 ps (1.62 V, 85 °C) | pending |
 | power_settled (own row) | ≤ 0.01 dB | 0.0006 dB | 0.0149 dB | 0.0003 dB | pending at ss |
 | steps_settled (own row, codes 9 to 31) | ≤ 0.01 dB | 0.0062 dB to 0.0363 dB, 22 codes over | | | pending |
 | trim_settled (own row) | ≤ 0.01 dB | 0.0048 dB | 0.0149 dB | 0.0149 dB | pending at ss and ff |
@@ -130,13 +132,15 @@ outside CI, tt, schematic) show what happens when the sequence is broken.
 Each starts from a steady state and watches the pads for ten periods after
 the event. Diode conduction is the
 ESD diode current averaged over a period, which cancels the junctions'
-displacement current.
+displacement current. After 1 µs of stopped CLK the bias has brought both
+pads back to 0.90 V, so the restart looks like a start with the code applied
+before CLK.
 
 | Case | Bench | Pad range | Past the rail | Diode conduction, worst period |
 |---|---|---|---|---|
 | rst_n asserted at full code (all enables fall at once) | misuse_reset | -1.06 V to 2.13 V | 1.05 V below VSS | 22.3 mA |
 | Full code applied before CLK runs, then CLK starts | startup | -1.04 V to 2.93 V | 1.07 V above VDD | 4.0 mA |
-| CLK stopped for 1 µs at full code and restarted | misuse_restart | RESTART_RANGE | RESTART_PAST | RESTART_MA |
+| CLK stopped for 1 µs at full code and restarted | misuse_restart | -1.04 V to 2.93 V | 1.07 V above VDD | 3.8 mA |
 
 ## Sign-off
 
@@ -159,8 +163,8 @@ array, and its planted fault) and on signoff/libwptdrive.toml (every
 specification row). `make` alone runs the full-code power bench at typical.
 `make misuse` runs the mode-change benches at typical, outside CI.
 
-One whole run of `.ci/run` on a clean clone of commit 71bc6a0 took 19
-minutes on 8 cores and 100 CPU minutes (98.2 user, 1.7 system), against the
+One whole run of `.ci/run` on a clean clone of commit f7c9325 took 20
+minutes on 8 cores and 101 CPU minutes (98.7 user, 1.9 system), against the
 ceiling of 150. The drawn array's checks (DRC in both decks, LVS,
 extraction, the phase-load rows and the layout fault) took about 15 CPU
 minutes of that in an earlier run of signoff/pa_array.toml alone. The rest
@@ -176,6 +180,7 @@ quarter.
 - doc/benches.rst: the bench harness and the steady start
 - doc/clkgen.rst: the clock generator
 - doc/layout.rst: the drawn array, its checks and its wiring resistance
+- doc/crossings.rst: the crossings of the supply and temperature ranges, run once outside CI
 - doc/design_review.rst: the review of the plan and what covers each case
 - doc/failures/: design failures met, with cause and fix
 
