@@ -9,13 +9,12 @@ set num_threads=1
 alterparam late=-31
 alterparam tlate=4.33n
 reset
-save v(outp) v(outn) v(vddp) v(vssp) i(vdnp) i(vdpp) i(vdnn) i(vdpn) i(vcoil)
+save v(outp) v(outn) v(vddp) v(vssp) i(vdnp) i(vdpp) i(vdnn) i(vdpn)
 tran 1p 14.14n 0 10p
 linearize
 let n = 1010
 let a = 4*n
 let last = length(time) - 1
-let rail = v(vddp)[a,last] - v(vssp)[a,last]
 let over_top = max(vecmax(v(outp)[a,last] - v(vddp)[a,last]), vecmax(v(outn)[a,last] - v(vddp)[a,last]))
 let under_bottom = max(vecmax(v(vssp)[a,last] - v(outp)[a,last]), vecmax(v(vssp)[a,last] - v(outn)[a,last]))
 let pad_max_v = max(vecmax(v(outp)[a,last]), vecmax(v(outn)[a,last]))

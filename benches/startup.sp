@@ -3,8 +3,8 @@ startup: full code applied before CLK runs, CLK starting afterwards
 .param code=31
 
 * Every cell is enabled from t = 0 while CLK is held low, so the operating point holds
-* every cell in its B-high state with the pads at VDD/2. The first CLK edge comes at 2.2 ns, and the pads
-* are watched for ten periods from then.
+* every cell in its B-high state with the pads at VDD/2. The first CLK edge comes at
+* 2.2 ns, and the pads are watched for ten periods from then.
 .control
 set num_threads=1
 alterparam amp=0
