@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIG = signoff/libwptdrive.toml
 
-.PHONY: all power test logic check steady clean layout layout-png misuse
+.PHONY: all power test logic check steady clean layout extract layout-png misuse
 
 # full-code power at typical, schematic
 all: power
@@ -22,7 +22,7 @@ logic:
 steady:
 	$(PYTHON) scripts/steady_start.py
 
-check: test layout
+check: test extract
 	$(SIGNOFF) run signoff/pa_array.toml -j $(JOBS)
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
@@ -35,11 +35,20 @@ clean:
 
 # drawn array into build/layout (Magic, from the kit's device generators)
 MAGIC ?= magic
-# LVS reads pa_cell without its estimated wire loads, which the drawn wiring replaces
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# LVS reads pa_array and pa_cell without their estimated wire loads, which the drawn wiring replaces
 layout:
 	mkdir -p build/lvs
-	sed '/^\* begin estimated wire loads/,/^\* end estimated wire loads/d' circuits/pa_cell.spice > build/lvs/pa_cell.spice
-	$(MAGIC) -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc -dnull -noconsole layout/pa_array.tcl
+	for cell in pa_array pa_cell; do \
+	  sed '/^\* begin estimated wire loads/,/^\* end estimated wire loads/d' circuits/$$cell.spice > build/lvs/$$cell.spice; \
+	done
+	$(MAGIC) -rcfile $(MAGICRC) -dnull -noconsole layout/pa_array.tcl
+
+# extraction that the benches simulate, parallel fingers merged; cell x0's net swa becomes x0.swa
+extract: layout
+	rm -rf build/extracted
+	$(MAGIC) -rcfile $(MAGICRC) -dnull -noconsole layout/extract.tcl > build/extract.log
+	$(PYTHON) -m wptdrive.fingers build/extracted/pa_array_magic.spice build/extracted/pa_array.spice
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/pa_array.gds doc/pa_array.png 900 1108

@@ -4,11 +4,9 @@ gate_gap: dead time between outgoing and incoming switch gates, phase and enable
 
 .param tperiod=1010p
 .param tclk=20p
-* first bridge edge at full code, as in the power bench; it only places the enable edges
-.param fe={vdd < 1.7 ? 920p : (vdd > 1.9 ? 560p : 735p)}
-* enable edges on cell 30 land mid-phase after its buffer
-.param ten={fe - 160p}
-
+* EN30 changes mid-phase at the cell's NAND gates: pa_clkgen takes about 720 ps from the
+* CLK pin to the middle of a PHA-high half at tt, and the enable buffer and its line 280 ps
+.param ten={tclk + (vdd < 1.7 ? 445p : (vdd > 1.9 ? 360p : 435p))}
 * board rails, four bondwires a supply pin
 VBRD brd 0 {vdd}
 CBRD brd 0 100n
@@ -24,49 +22,48 @@ CSUB vssp vsub 10p
 RSUB vsub 0 1
 VHOST host 0 {vdd}
 
-* CLK through a kit clock buffer, 30 ps edges behind 50 ohm
-VCLK clk_src 0 pulse(0 {vdd} {tclk} 30p 30p {tperiod/2 - 30p} {tperiod})
-RCLK clk_src clk_in 50
-XCLKBUF clk_in 0 0 host host clkpin sky130_fd_sc_hd__clkbuf_4
-
+* CLK at the pin, 60 ps from 20% to 80%, behind 50 ohm
+VCLK clk_src 0 pulse(0 {vdd} {tclk} 100p 100p {tperiod/2 - 100p} {tperiod})
+RCLK clk_src clkpin 50
 * cells 0 to 29 enabled, cell 30 enabled and disabled twice while CLK runs:
 * rise and fall in a PHA-high half period, then rise and fall in a PHB-high one
 VENON en_on 0 {vdd}
+* The buffer's falling edge reaches the cell about 100 ps sooner than its rising edge.
 VEN30 en_in30 0 pwl(0 0 {ten + tperiod} 0 {ten + tperiod + 30p} {vdd}
-+ {ten + 2*tperiod} {vdd} {ten + 2*tperiod + 30p} 0
++ {ten + 2*tperiod + 100p} {vdd} {ten + 2*tperiod + 130p} 0
 + {ten + 2.5*tperiod} 0 {ten + 2.5*tperiod + 30p} {vdd}
-+ {ten + 3.5*tperiod} {vdd} {ten + 3.5*tperiod + 30p} 0)
-XEN0 en_on 0 0 host host EN0 sky130_fd_sc_hd__buf_2
-XEN1 en_on 0 0 host host EN1 sky130_fd_sc_hd__buf_2
-XEN2 en_on 0 0 host host EN2 sky130_fd_sc_hd__buf_2
-XEN3 en_on 0 0 host host EN3 sky130_fd_sc_hd__buf_2
-XEN4 en_on 0 0 host host EN4 sky130_fd_sc_hd__buf_2
-XEN5 en_on 0 0 host host EN5 sky130_fd_sc_hd__buf_2
-XEN6 en_on 0 0 host host EN6 sky130_fd_sc_hd__buf_2
-XEN7 en_on 0 0 host host EN7 sky130_fd_sc_hd__buf_2
-XEN8 en_on 0 0 host host EN8 sky130_fd_sc_hd__buf_2
-XEN9 en_on 0 0 host host EN9 sky130_fd_sc_hd__buf_2
-XEN10 en_on 0 0 host host EN10 sky130_fd_sc_hd__buf_2
-XEN11 en_on 0 0 host host EN11 sky130_fd_sc_hd__buf_2
-XEN12 en_on 0 0 host host EN12 sky130_fd_sc_hd__buf_2
-XEN13 en_on 0 0 host host EN13 sky130_fd_sc_hd__buf_2
-XEN14 en_on 0 0 host host EN14 sky130_fd_sc_hd__buf_2
-XEN15 en_on 0 0 host host EN15 sky130_fd_sc_hd__buf_2
-XEN16 en_on 0 0 host host EN16 sky130_fd_sc_hd__buf_2
-XEN17 en_on 0 0 host host EN17 sky130_fd_sc_hd__buf_2
-XEN18 en_on 0 0 host host EN18 sky130_fd_sc_hd__buf_2
-XEN19 en_on 0 0 host host EN19 sky130_fd_sc_hd__buf_2
-XEN20 en_on 0 0 host host EN20 sky130_fd_sc_hd__buf_2
-XEN21 en_on 0 0 host host EN21 sky130_fd_sc_hd__buf_2
-XEN22 en_on 0 0 host host EN22 sky130_fd_sc_hd__buf_2
-XEN23 en_on 0 0 host host EN23 sky130_fd_sc_hd__buf_2
-XEN24 en_on 0 0 host host EN24 sky130_fd_sc_hd__buf_2
-XEN25 en_on 0 0 host host EN25 sky130_fd_sc_hd__buf_2
-XEN26 en_on 0 0 host host EN26 sky130_fd_sc_hd__buf_2
-XEN27 en_on 0 0 host host EN27 sky130_fd_sc_hd__buf_2
-XEN28 en_on 0 0 host host EN28 sky130_fd_sc_hd__buf_2
-XEN29 en_on 0 0 host host EN29 sky130_fd_sc_hd__buf_2
-XEN30 en_in30 0 0 host host EN30 sky130_fd_sc_hd__buf_2
++ {ten + 3.5*tperiod + 100p} {vdd} {ten + 3.5*tperiod + 130p} 0)
+XEN0 en_on 0 0 host host EN0 sky130_fd_sc_hd__buf_8
+XEN1 en_on 0 0 host host EN1 sky130_fd_sc_hd__buf_8
+XEN2 en_on 0 0 host host EN2 sky130_fd_sc_hd__buf_8
+XEN3 en_on 0 0 host host EN3 sky130_fd_sc_hd__buf_8
+XEN4 en_on 0 0 host host EN4 sky130_fd_sc_hd__buf_8
+XEN5 en_on 0 0 host host EN5 sky130_fd_sc_hd__buf_8
+XEN6 en_on 0 0 host host EN6 sky130_fd_sc_hd__buf_8
+XEN7 en_on 0 0 host host EN7 sky130_fd_sc_hd__buf_8
+XEN8 en_on 0 0 host host EN8 sky130_fd_sc_hd__buf_8
+XEN9 en_on 0 0 host host EN9 sky130_fd_sc_hd__buf_8
+XEN10 en_on 0 0 host host EN10 sky130_fd_sc_hd__buf_8
+XEN11 en_on 0 0 host host EN11 sky130_fd_sc_hd__buf_8
+XEN12 en_on 0 0 host host EN12 sky130_fd_sc_hd__buf_8
+XEN13 en_on 0 0 host host EN13 sky130_fd_sc_hd__buf_8
+XEN14 en_on 0 0 host host EN14 sky130_fd_sc_hd__buf_8
+XEN15 en_on 0 0 host host EN15 sky130_fd_sc_hd__buf_8
+XEN16 en_on 0 0 host host EN16 sky130_fd_sc_hd__buf_8
+XEN17 en_on 0 0 host host EN17 sky130_fd_sc_hd__buf_8
+XEN18 en_on 0 0 host host EN18 sky130_fd_sc_hd__buf_8
+XEN19 en_on 0 0 host host EN19 sky130_fd_sc_hd__buf_8
+XEN20 en_on 0 0 host host EN20 sky130_fd_sc_hd__buf_8
+XEN21 en_on 0 0 host host EN21 sky130_fd_sc_hd__buf_8
+XEN22 en_on 0 0 host host EN22 sky130_fd_sc_hd__buf_8
+XEN23 en_on 0 0 host host EN23 sky130_fd_sc_hd__buf_8
+XEN24 en_on 0 0 host host EN24 sky130_fd_sc_hd__buf_8
+XEN25 en_on 0 0 host host EN25 sky130_fd_sc_hd__buf_8
+XEN26 en_on 0 0 host host EN26 sky130_fd_sc_hd__buf_8
+XEN27 en_on 0 0 host host EN27 sky130_fd_sc_hd__buf_8
+XEN28 en_on 0 0 host host EN28 sky130_fd_sc_hd__buf_8
+XEN29 en_on 0 0 host host EN29 sky130_fd_sc_hd__buf_8
+XEN30 en_in30 0 0 host host EN30 sky130_fd_sc_hd__buf_8
 
 XCORE clkpin EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 EN8 EN9 EN10 EN11 EN12 EN13 EN14 EN15 EN16 EN17 EN18 EN19 EN20 EN21 EN22 EN23 EN24 EN25 EN26 EN27 EN28 EN29 EN30 outp outn vddp vdddp vssp pa_core
 
@@ -103,6 +100,7 @@ echo "vtp_gate_v = $vtp"
 save v(xcore.xarray.x0.gpa) v(xcore.xarray.x0.gna) v(xcore.xarray.x0.gpb) v(xcore.xarray.x0.gnb)
 save v(xcore.xarray.x16.gpa) v(xcore.xarray.x16.gna) v(xcore.xarray.x16.gpb) v(xcore.xarray.x16.gnb)
 save v(xcore.xarray.x30.gpa) v(xcore.xarray.x30.gna) v(xcore.xarray.x30.gpb) v(xcore.xarray.x30.gnb)
+save v(en_in30) v(vddp)
 tran 1p 6n 0 10p
 let t = 1010e-12
 
@@ -146,9 +144,19 @@ foreach cell 0 16
   let gap_phase_ps = min(gap_phase_ps, min(min(g1, g2), min(g3, g4)))
 end
 
-* enable edges of cell 30, mid-phase
-let w0 = t_first + t + 20e-12
-let w1 = w0 + 450e-12
+* enable edges of cell 30, each within 700 ps of its edge at the enable buffer's input
+let vhalf = v(vddp)[0]/2
+set vhalf = "$&vhalf"
+let en_up1 = 1
+let en_down1 = 1
+let en_up2 = 1
+let en_down2 = 1
+meas tran en_up1 when v(en_in30)=$vhalf rise=1
+meas tran en_down1 when v(en_in30)=$vhalf fall=1
+meas tran en_up2 when v(en_in30)=$vhalf rise=2
+meas tran en_down2 when v(en_in30)=$vhalf fall=2
+let w0 = en_up1
+let w1 = w0 + 700e-12
 set w0 = "$&w0"
 set w1 = "$&w1"
 let t_out = 1
@@ -156,8 +164,8 @@ let t_in = -1
 meas tran t_out when v(xcore.xarray.x30.gna)=$vtn fall=1 from=$w0 to=$w1
 meas tran t_in when v(xcore.xarray.x30.gpa)=$vtp fall=1 from=$w0 to=$w1
 let e1 = (t_in - t_out)*1e12
-let w0 = w0 + t
-let w1 = w1 + t
+let w0 = en_down1
+let w1 = w0 + 700e-12
 set w0 = "$&w0"
 set w1 = "$&w1"
 let t_out = 1
@@ -165,8 +173,8 @@ let t_in = -1
 meas tran t_out when v(xcore.xarray.x30.gpa)=$vtp rise=1 from=$w0 to=$w1
 meas tran t_in when v(xcore.xarray.x30.gna)=$vtn rise=1 from=$w0 to=$w1
 let e2 = (t_in - t_out)*1e12
-let w0 = w0 + t/2
-let w1 = w1 + t/2
+let w0 = en_up2
+let w1 = w0 + 700e-12
 set w0 = "$&w0"
 set w1 = "$&w1"
 let t_out = 1
@@ -174,8 +182,8 @@ let t_in = -1
 meas tran t_out when v(xcore.xarray.x30.gnb)=$vtn fall=1 from=$w0 to=$w1
 meas tran t_in when v(xcore.xarray.x30.gpb)=$vtp fall=1 from=$w0 to=$w1
 let e3 = (t_in - t_out)*1e12
-let w0 = w0 + t
-let w1 = w1 + t
+let w0 = en_down2
+let w1 = w0 + 700e-12
 set w0 = "$&w0"
 set w1 = "$&w1"
 let t_out = 1

@@ -15,20 +15,9 @@ from wptdrive.trim import trim  # noqa: E402
 SETTLE_LIMIT_DB = 0.01
 
 
-def inline(path):
-    """The text of a deck or include file with its project includes written out."""
-    lines = []
-    for line in (ROOT / path).read_text().splitlines():
-        found = re.match(r"(?i)^\.include\s+(\S+)\s*$", line)
-        if found and (ROOT / found[1]).is_file():
-            lines.append(inline(found[1]))
-        else:
-            lines.append(line)
-    return "\n".join(lines)
-
-
 def power_deck(code, header, netlist):
-    body = inline("benches/power.sp").splitlines()
+    provided = spicerun.subcircuits(pathlib.Path(netlist).read_text())
+    body = spicerun.inline("benches/power.sp", ROOT, provided).splitlines()
     title, rest = body[0], body[1:]
     rest = [f".param code={code}" if re.match(r"^\.param code=", line) else line for line in rest]
     return "\n".join([f"trim run at code {code}: " + title, f'.include "{header}"', f'.include "{netlist}"', *rest]) + "\n"

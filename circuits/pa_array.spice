@@ -35,4 +35,13 @@ X28 PHA PHAB PHB PHBB EN28 OUTP OUTN VDD VDDD VSS pa_cell
 X29 PHA PHAB PHB PHBB EN29 OUTP OUTN VDD VDDD VSS pa_cell
 X30 PHA PHAB PHB PHBB EN30 OUTP OUTN VDD VDDD VSS pa_cell
 
+* begin estimated wire loads
+* The extracted capacitance of each whole phase line (doc/layout.rst). LVS reads the array
+* without the lines between the begin and end marks (make layout).
+CPHA PHA VSS 740f
+CPHAB PHAB VSS 740f
+CPHB PHB VSS 680f
+CPHBB PHBB VSS 680f
+* end estimated wire loads
+
 .ends pa_array

@@ -8,16 +8,12 @@ XARRAY array_pha array_phab array_phb array_phbb EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7
 + EN16 EN17 EN18 EN19 EN20 EN21 EN22 EN23 EN24 EN25 EN26 EN27 EN28 EN29 EN30 array_outp array_outn array_vdd array_vddd array_vss pa_array
 XBIAS OUTP OUTN VDD VSS pa_bias
 
-* Estimated wiring of the drawn array, lumped (doc/layout.rst). Each phase line is its
-* corridor feed and the extracted wire capacitance of the whole line.
+* Estimated wiring resistance of the drawn array, lumped (doc/layout.rst), since extraction
+* is capacitance only. Each phase line has its corridor feed.
 RPHA PHA array_pha 12.2
-CPHA array_pha VSS 740f
 RPHAB PHAB array_phab 12.2
-CPHAB array_phab VSS 740f
 RPHB PHB array_phb 12.2
-CPHB array_phb VSS 680f
 RPHBB PHBB array_phbb 12.2
-CPHBB array_phbb VSS 680f
 
 * buses and straps fed at the quarter points
 ROUTP OUTP array_outp 0.059

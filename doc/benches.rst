@@ -10,7 +10,7 @@ macro between the models of its surroundings:
 * CLK straight at the pin from a 1010 ps pulse behind 50 ohm, with linear
   ramps of 100 ps (60 ps from 20% to 80%, the middle of the pin contract in
   the README) and 50% duty unless the bench sets another,
-* each EN from a kit sky130_fd_sc_hd__buf_2, high for cells below the code,
+* each EN from a kit sky130_fd_sc_hd__buf_8, high for cells below the code,
 * a 0.5 pF pad on each output with ESD diodes of 200 um2 to VDD and VSS, 1 ohm
   in series with each and the diode currents sensed,
 * two bondwires an output (0.7 nH and 0.06 ohm together),

@@ -395,7 +395,7 @@ proc chain_rows {x0 phase kind prefix output y_edge dir x_phase x_en x_out x_vss
 # One cell, drawn into the current cell with its lower left corner at (0, 0)
 
 proc draw_unit {} {
-    global slice_w slice_l piece_w xcd_l xcdd_l row_gap mim_keep y_ca y_z1 y_low0 y_low y_low_top
+    global probes slice_w slice_l piece_w xcd_l xcdd_l row_gap mim_keep y_ca y_z1 y_low0 y_low y_low_top
     global y_en0 y_phase0 y_phase y_phase_top y_high0 y_high y_high_top y_z2 y_cb y_outn height
     global x_slice x_piece x_island x_channel
     lassign $x_channel xg_l xph_l xen_l xen_r xph_r xg_r
@@ -498,6 +498,7 @@ proc draw_unit {} {
         r metal3 [lindex $sw 0] [lindex $y_ca 1] [lindex $sw 1] [expr {[lindex $y_ca 1] + 1.0}]
         via2 [expr {([lindex $sw 0] + [lindex $sw 1]) / 2.0}] [expr {[lindex $y_ca 1] + 0.6}] 1.6 0.4
     }
+    lappend probes [list swa metal3 [expr {([lindex $sw1_a 0] + [lindex $sw1_a 1]) / 2.0}] [expr {[lindex $y_ca 1] + 0.6}]]
 
     # supply zone B
     lassign $sb vss_b sw1_b vdd_b sw2_b
@@ -513,6 +514,7 @@ proc draw_unit {} {
         r metal3 [lindex $sw 0] [expr {[lindex $y_cb 0] - 1.0}] [lindex $sw 1] [lindex $y_cb 0]
         via2 [expr {([lindex $sw 0] + [lindex $sw 1]) / 2.0}] [expr {[lindex $y_cb 0] - 0.6}] 1.6 0.4
     }
+    lappend probes [list swb metal3 [expr {([lindex $sw1_b 0] + [lindex $sw1_b 1]) / 2.0}] [expr {[lindex $y_cb 0] - 0.6}]]
 
     # drivers: leg A chains under the lower block, leg B chains under the upper block
     set vss_l 26.1
@@ -553,6 +555,9 @@ proc draw_unit {} {
     via1 $xg_l [dict get $nb tracks_c gnb]
     vwire metal1 $xg_r [dict get $pb tracks_c gpb] [lindex $gyb 1]
     via1 $xg_r [dict get $pb tracks_c gpb]
+    foreach net {gpa gna gnb gpb} x [list $xg_l $xg_r $xg_l $xg_r] chain [list $pa $na $nb $pb] {
+        lappend probes [list $net metal1 $x [dict get $chain tracks_c $net]]
+    }
 
     vwire metal1 $xen_l [expr {$y_en0 - 0.2}] [dict get $nb tracks_a EN]
     via1 $xen_l [dict get $pa tracks_a EN]
@@ -604,6 +609,9 @@ proc phase_tap {x y from} {
 
 # The array
 
+# Points on the switch nodes and switch gates of the unit cell, which the merged extraction
+# labels so that the benches probe them under their schematic names
+set probes {}
 load pa_cell_unit
 draw_unit
 
@@ -722,6 +730,13 @@ set xm [expr {[cell_x $feed_after] + 30.0}]
 port_label VDD metal5 $xm [expr {$y_low0 - 0.9}]
 port_label VDDD metal4 $xm [expr {$y_low_top + 0.85}]
 port_label VSS metal3 $xm [expr {$y_z1 + 1.0}]
+
+# probe points for layout/extract.tcl, in the coordinates of the unit cell
+set probe_file [open $outdir/pa_cell_unit_probes.tcl w]
+foreach probe $probes {
+    puts $probe_file [list probe_label {*}$probe]
+}
+close $probe_file
 
 cd $outdir
 gds write pa_array.gds

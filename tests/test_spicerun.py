@@ -6,7 +6,7 @@ import textwrap
 
 import pytest
 
-from wptdrive.spicerun import SpiceError, parse_figures, require, run_deck
+from wptdrive.spicerun import SpiceError, inline, parse_figures, require, run_deck, subcircuits
 
 LOG = """
 Note: No compatibility mode selected!
@@ -164,3 +164,57 @@ def test_real_ngspice_missing_include(tmp_path):
                     "r1 in 0 1k\n.op\n.end\n")
     with pytest.raises(SpiceError, match="status 1"):
         run_deck(deck, tmp_path)
+
+
+def write(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(textwrap.dedent(text))
+
+
+def test_subcircuits_reads_names_in_any_case():
+    text = ".SUBCKT Pa_Cell a b\n.ends\n* .subckt not_this\n.subckt pa_core x\n.ends\n"
+    assert subcircuits(text) == {"pa_cell", "pa_core"}
+
+
+def test_inline_writes_out_nested_includes(tmp_path):
+    write(tmp_path / "benches/deck.sp", """\
+        deck title
+        .include benches/harness.inc
+        .end
+        """)
+    write(tmp_path / "benches/harness.inc", """\
+        .include circuits/pa_array.spice
+        Vsupply vdd 0 1.8
+        """)
+    write(tmp_path / "circuits/pa_array.spice", """\
+        .subckt pa_array a b
+        X0 a b pa_cell
+        .ends pa_array
+        """)
+    text = inline("benches/deck.sp", tmp_path)
+    lines = text.splitlines()
+    assert lines[0] == "deck title"
+    assert ".subckt pa_array a b" in lines
+    assert lines.index(".subckt pa_array a b") < lines.index("Vsupply vdd 0 1.8")
+    assert not any(line.lower().startswith(".include") for line in lines)
+
+
+def test_inline_leaves_out_what_the_netlist_provides(tmp_path):
+    write(tmp_path / "deck.sp", """\
+        deck title
+        .include circuits/pa_array.spice
+        .include circuits/pa_core.spice
+        """)
+    write(tmp_path / "circuits/pa_array.spice", ".subckt pa_array a\n.ends\n")
+    write(tmp_path / "circuits/pa_core.spice", ".subckt pa_core a\nX1 a pa_array\n.ends\n")
+    text = inline("deck.sp", tmp_path, provided=["PA_ARRAY"])
+    assert ".subckt pa_array a" not in text
+    assert "* circuits/pa_array.spice comes from the netlist" in text
+    assert ".subckt pa_core a" in text
+
+
+def test_inline_keeps_outside_includes_and_fails_on_a_missing_deck(tmp_path):
+    write(tmp_path / "deck.sp", "deck title\n.include /opt/none/models.spice\n")
+    assert ".include /opt/none/models.spice" in inline("deck.sp", tmp_path)
+    with pytest.raises(SpiceError):
+        inline("missing.sp", tmp_path)

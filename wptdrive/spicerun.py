@@ -18,8 +18,44 @@ FAILURE_LINES = (
 )
 
 
+INCLUDE_LINE = re.compile(r"(?i)^\.include\s+\"?([^\s\"]+)\"?\s*$")
+SUBCKT_LINE = re.compile(r"(?i)^\.subckt\s+(\S+)")
+
+
 class SpiceError(RuntimeError):
     pass
+
+
+def subcircuits(text):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    return {match[1].lower() for match in map(SUBCKT_LINE.match, text.splitlines()) if match}
+
+
+def inline(path, root, provided=()):
+    """The text of a deck with its project includes written out.
+
+    An include whose subcircuits are all in `provided` is left out, because the
+    netlist that signoff hands a command bench already defines them (the drawn
+    array, for example). Includes outside the project stay as they are.
+    """
+    root = Path(root)
+    provided = {name.lower() for name in provided}
+    source = root / path
+    if not source.is_file():
+        raise SpiceError(f"deck or include not found: {source}")
+    lines = []
+    for line in source.read_text().splitlines():
+        found = INCLUDE_LINE.match(line)
+        if found and (root / found[1]).is_file():
+            text = inline(found[1], root, provided)
+            defined = subcircuits(text)
+            if defined and defined <= provided:
+                lines.append(f"* {found[1]} comes from the netlist")
+            else:
+                lines.append(text)
+        else:
+            lines.append(line)
+    return "\n".join(lines)
 
 
 def parse_figures(text):

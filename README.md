@@ -53,6 +53,14 @@ phases, so 0.5 % already uses about a third of the second-harmonic budget.
 Over the edges allowed, the split's own skew stays within 3.5 ps at every
 corner (doc/clkgen.rst).
 
+## EN pins
+
+Each EN pin carries its enable line along the array, 0.1 pF to 0.25 pF of wire
+(EN0 and EN30 the most, from the extraction), and the pin's driver must bring
+it from rail to rail within a quarter period. A kit sky130_fd_sc_hd__buf_2
+takes about 1 ns into that load, so pa_ctrl's outputs need the strength of a
+sky130_fd_sc_hd__buf_8, which is what the benches drive the pins with.
+
 ## Results
 
 Every figure below comes from the schematic, from the run of `.ci/run` on a
