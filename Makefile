@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIG = signoff/libwptdrive.toml
 
-.PHONY: all power test logic check steady clean layout layout-png misuse
+.PHONY: all power test logic check steady clean layout layout-png misuse rextract
 
 # full-code power at typical, schematic
 all: power
@@ -43,3 +43,11 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/pa_array.gds doc/pa_array.png 900 1108
+
+# resistance extraction of the drawn array into build/rext, outside CI; Magic's log goes to
+# build/rext/magic.log, as reading the cells flat warns once for every generated device
+rextract: layout
+	mkdir -p build/rext
+	rm -f build/rext/pa_array.res.ext
+	$(MAGIC) -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc -dnull -noconsole layout/rextract.tcl > build/rext/magic.log 2>&1
+	$(PYTHON) layout/rextract.py build/rext
