@@ -45,7 +45,7 @@ layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/pa_array.gds doc/pa_array.png 900 1108
 
 # resistance extraction of the drawn array into build/rext, outside CI; Magic's log goes to
-# build/rext/magic.log, as reading the cells flat warns once for every generated device
+# build/rext/magic.log, as reading the cells flat repeats a harmless boundary warning hundreds of times
 rextract: layout
 	mkdir -p build/rext
 	rm -f build/rext/pa_array.res.ext
