@@ -288,3 +288,127 @@ Not done
   schematic, the second figure from the .ci/run of commit 71bc6a0).
 - Antenna rules and density are not checked. ``make check`` runs
   ``make layout`` before ``signoff run signoff/pa_array.toml``.
+
+Resistance extraction
+---------------------
+
+``make rextract`` draws the array, extracts its wiring resistance in Magic
+(layout/rextract.tcl) and reduces the resistor network to the figures that
+pa_core lumps (layout/rextract.py). It is not part of ``make check``. One run
+on the layout of this commit took 4 min 7 s of wall time on one core, about
+3 min of it in Magic (1 GB of memory) and about 1 min in the reduction, which
+makes 64 DC solves and 4 grid solves in ngspice. Every extracted figure in
+this section is from that run, on the extracted layout, with the typical
+sheet resistances of Magic's extraction rules.
+
+Magic reads the GDS with the cells flattened on input (``gds flatglob``) and
+then runs ``extract``, ``ext2sim``, ``extresist all`` with simplification off,
+and ``ext2spice extresist on``. The network is written to
+build/rext/pa_array.res.ext and the netlist to build/rext/pa_array_rext.spice.
+Two details matter. If the cells are flattened after reading instead, the
+metal5 of VDD loses its link to the metal4 below it and VDD falls apart into
+separate nets. And extresist starts a net only from a driving transistor or
+a port, so every label is made a port first, otherwise OUTP, OUTN, the phase
+lines and the enables are skipped.
+
+Each figure is one DC solve of one net. Every cell draws the same current,
+the feed points are held at 0 V, and the figure is the resistance that
+dissipates the same power, the sum of V times I over the taps divided by the
+square of the total current. A bus or strap is fed across its width at the
+two cell columns nearest its quarter points (x = 467 µm and 1426 µm), as
+pa_core assumes. The bus taps are the slices' top plates, and a strap takes
+each cell's current across its width at x = 13 µm and 47 µm of the cell.
+Magic models a transistor's diffusion and contacts from a single point at
+the gate edge, up to 370 Ω for an end finger, so the reduction cuts every
+resistor of 9.2 Ω or more (Magic's mcon is 9.3 Ω a cut) and keeps the metal.
+A switch's current then enters the metal where those cuts land, in
+proportion to their conductance. For example, the pull-up figure of a leg is
+the resistance from the pfet's metal1 stripes, through its via1s, its metal2
+bar and its spine, to the strap of the decoupling block next to it.
+
+Estimates from section "Wiring resistance for pa_core" against the extraction:
+
+=======================================  ==========  ===========  ==========
+Figure                                   Estimate    Extracted    Change
+=======================================  ==========  ===========  ==========
+OUTP bus, fed at the quarters            0.059 Ω     0.0417 Ω     -29 %
+OUTN bus, fed at the quarters            0.059 Ω     0.0418 Ω     -29 %
+OUTP bus, fed at the middle              0.236 Ω     0.178 Ω      -24 %
+OUTP bus per cell pitch                  0.090 Ω     0.0645 Ω     -28 %
+VDD strap, fed at the quarters           0.007 Ω     0.0066 Ω     -6 %
+VSS strap, fed at the quarters           0.017 Ω     0.0103 Ω     -39 %
+VDDD strap, fed at the quarters          0.027 Ω     0.0203 Ω     -25 %
+Pull-up, VDD side                        0.52 Ω      1.44 Ω       x 2.8
+Pull-up, switch-node side                0.57 Ω      1.95 Ω       x 3.4
+Pull-down, VSS side                      0.66 Ω      1.33 Ω       x 2.0
+Pull-down, switch-node side              0.43 Ω      1.77 Ω       x 4.1
+Conducting pair, each cell               2.2 Ω       6.5 Ω        x 3.0
+Conducting pair, the array               0.07 Ω      0.21 Ω       x 3.0
+Phase-line corridor feed                 12.2 Ω      20.3 Ω       +67 %
+Phase line per cell pitch                1.41 Ω      1.41 Ω       0 %
+=======================================  ==========  ===========  ==========
+
+The switch figures are for cell 16 (leg A pull-up, leg B pull-down). Cells
+15 to 17 give 1.33 Ω to 1.50 Ω for the VDD and VSS sides, and within 1 % of
+the figures above for the switch-node sides. The estimates of these four
+rows are the spines alone. The pair is 6.48 Ω with leg A pulling up and
+6.53 Ω with leg B. The switch-node side runs to Magic's bottom-plate
+terminal of each slice piece. The four phase lines agree within 0.06 Ω.
+
+Three figures have no estimate. With the current entering at the switches'
+own contacts instead of across the strap, VDD is 0.059 Ω and VSS 0.065 Ω
+fed at the quarters. About three quarters of each is the VDD-side or
+VSS-side figure above, divided among the 31 cells. VDDD from the driver
+transistors' contacts is 0.076 Ω, of which about 0.056 Ω is the drivers' own
+rails and risers.
+
+The figures were checked against the drawn geometry as follows.
+
+- Phase feed. The PHA feed is 141.6 µm of metal1, 1.44 µm wide (12.29 Ω),
+  and lands on the line through one via1 cut (4.5 Ω) and one via2 cut
+  (3.41 Ω), which makes 20.2 Ω against 20.36 Ω extracted. The estimate left
+  out the two cuts. The line itself is 0.047 Ω/sq over 60 µm of 2 µm, 1.41 Ω
+  a pitch, as extracted.
+- Spines. The pull-up VDD side is the 0.52 Ω spine, plus the supply
+  zone's via2 and via3 (16 cuts each, 0.21 Ω each), plus about a third of the
+  1.07 Ω of the metal2 bar that collects the 17 source stripes, about 1.4 Ω
+  in all. The switch-node side adds to its 0.57 Ω spine the via2 of the slice
+  tab, which is 1.6 µm by 0.4 µm with 4 cuts (0.85 Ω), and its bar, about
+  1.9 Ω. The extraction gives 1.44 Ω and 1.95 Ω.
+- Output bus. The bus metal4 joins the metal4 over each slice's top plate,
+  which covers 52 µm of every 60 µm pitch up to y = 28.4 µm. Magic's network
+  counts that metal4 as if the whole height carried current along the row,
+  0.116 Ω of metal4 a pitch against 0.235 Ω for the 12 µm bus. A grid of
+  0.25 µm squares of the same metal4 over whole pitches, in
+  layout/rextract.py, gives 0.175 Ω, and with the metal5 in parallel
+  (0.145 Ω) 0.0793 Ω a pitch. That is 0.052 Ω fed at the quarters, 12 %
+  below the estimate. So the extraction is about 20 % low here and the
+  estimate holds within 20 %.
+- VSS strap. The metal3 is 163.3 µm high over 54.3 µm of a pitch and 89.5 µm
+  high where it crosses the channel (5.7 µm). Even with each cross-section at
+  one potential, which can only lower the resistance, that is 0.0186 Ω a
+  pitch, above the extracted 0.0160 Ω. Magic's figure is therefore low, as
+  on the bus. The same bound gives at least 0.0122 Ω fed at the quarters,
+  28 % below the estimate.
+
+The VDD and VDDD straps were not checked on a grid. Their metal4 joins the
+metal4 over the decoupling MIMs in the same way, so the extracted 0.0066 Ω
+and 0.0203 Ω are likely low as well.
+
+The bus and strap estimates in pa_core therefore stand within about 20 % or
+on the high side. The spines are about three times their estimates and the
+phase feeds 67 % above theirs, because both left out via cuts (the slice tab
+and the supply zones, and the single cuts where each feed lands on its
+line). pa_core has the feeds at 12.2 Ω and no spines, and its values are
+unchanged.
+
+Not extracted or not reduced:
+
+- Capacitance. This run extracts resistance only. The capacitances above come
+  from signoff's extraction.
+- The transistors' diffusion, contacts and poly, which Magic models from one
+  point per finger. The gate resistance of the switches is not covered.
+- The enable lines, the drivers' internal nets and the gate lines from the
+  drivers to the switches.
+- Corners. Only the typical sheet resistances were used.
+- No bench has simulated the extracted resistor network.
