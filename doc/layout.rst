@@ -295,7 +295,7 @@ Resistance extraction
 ``make rextract`` draws the array, extracts its wiring resistance in Magic
 (layout/rextract.tcl) and reduces the resistor network to the figures that
 pa_core lumps (layout/rextract.py). It is not part of ``make check``. One run
-on the layout of this commit took 4 min 7 s of wall time on one core, about
+on the layout of this commit took 4 min 16 s of wall time on one core, about
 3 min of it in Magic (1 GB of memory) and about 1 min in the reduction, which
 makes 64 DC solves and 4 grid solves in ngspice. Every extracted figure in
 this section is from that run, on the extracted layout, with the typical

@@ -7,8 +7,8 @@ if {[info exists env(REXT_DIR)]} { set outdir $env(REXT_DIR) }
 file mkdir $outdir
 cd $outdir
 
-# Read the cells flat. Flattening after the read puts each via4 over the generator's MIM
-# contacts in one plane with it, and Magic then loses the link from metal4 to metal5 on VDD.
+# Read the cells flat. Flattening them after the read loses the link from metal4 to metal5
+# on VDD, which then falls apart into separate nets.
 gds flatglob pa_cell_unit
 gds flatglob sky130_fd_pr__*
 gds read $gds
