@@ -28,11 +28,13 @@ RCLK clk_src clkpin 50
 * cells 0 to 29 enabled, cell 30 enabled and disabled twice while CLK runs:
 * rise and fall in a PHA-high half period, then rise and fall in a PHB-high one
 VENON en_on 0 {vdd}
-* The buffer's falling edge reaches the cell about 100 ps sooner than its rising edge.
-VEN30 en_in30 0 pwl(0 0 {ten + tperiod} 0 {ten + tperiod + 30p} {vdd}
-+ {ten + 2*tperiod + 100p} {vdd} {ten + 2*tperiod + 130p} 0
-+ {ten + 2.5*tperiod} 0 {ten + 2.5*tperiod + 30p} {vdd}
-+ {ten + 3.5*tperiod + 100p} {vdd} {ten + 3.5*tperiod + 130p} 0)
+* A cell enabled late in a half period, or disabled early in one, sees too short a NAND
+* pulse to turn its switch on at ss, so each rise comes 100 ps before the middle of the
+* half period and each fall 200 ps after it (the buffer's fall reaches the cell 100 ps sooner).
+VEN30 en_in30 0 pwl(0 0 {ten + tperiod - 100p} 0 {ten + tperiod - 70p} {vdd}
++ {ten + 2*tperiod + 200p} {vdd} {ten + 2*tperiod + 230p} 0
++ {ten + 3.5*tperiod - 100p} 0 {ten + 3.5*tperiod - 70p} {vdd}
++ {ten + 4.5*tperiod + 200p} {vdd} {ten + 4.5*tperiod + 230p} 0)
 XEN0 en_on 0 0 host host EN0 sky130_fd_sc_hd__buf_8
 XEN1 en_on 0 0 host host EN1 sky130_fd_sc_hd__buf_8
 XEN2 en_on 0 0 host host EN2 sky130_fd_sc_hd__buf_8
@@ -101,7 +103,7 @@ save v(xcore.xarray.x0.gpa) v(xcore.xarray.x0.gna) v(xcore.xarray.x0.gpb) v(xcor
 save v(xcore.xarray.x16.gpa) v(xcore.xarray.x16.gna) v(xcore.xarray.x16.gpb) v(xcore.xarray.x16.gnb)
 save v(xcore.xarray.x30.gpa) v(xcore.xarray.x30.gna) v(xcore.xarray.x30.gpb) v(xcore.xarray.x30.gnb)
 save v(en_in30) v(vddp)
-tran 1p 6n 0 10p
+tran 1p 6.5n 0 10p
 let t = 1010e-12
 
 * Every gap is the incoming gate crossing its threshold minus the outgoing one. A
@@ -144,7 +146,7 @@ foreach cell 0 16
   let gap_phase_ps = min(gap_phase_ps, min(min(g1, g2), min(g3, g4)))
 end
 
-* enable edges of cell 30, each within 700 ps of its edge at the enable buffer's input
+* enable edges of cell 30, each within 900 ps of its edge at the enable buffer's input (750 ps at ss)
 let vhalf = v(vddp)[0]/2
 set vhalf = "$&vhalf"
 let en_up1 = 1
@@ -156,7 +158,7 @@ meas tran en_down1 when v(en_in30)=$vhalf fall=1
 meas tran en_up2 when v(en_in30)=$vhalf rise=2
 meas tran en_down2 when v(en_in30)=$vhalf fall=2
 let w0 = en_up1
-let w1 = w0 + 700e-12
+let w1 = w0 + 900e-12
 set w0 = "$&w0"
 set w1 = "$&w1"
 let t_out = 1
@@ -165,7 +167,7 @@ meas tran t_out when v(xcore.xarray.x30.gna)=$vtn fall=1 from=$w0 to=$w1
 meas tran t_in when v(xcore.xarray.x30.gpa)=$vtp fall=1 from=$w0 to=$w1
 let e1 = (t_in - t_out)*1e12
 let w0 = en_down1
-let w1 = w0 + 700e-12
+let w1 = w0 + 900e-12
 set w0 = "$&w0"
 set w1 = "$&w1"
 let t_out = 1
@@ -174,7 +176,7 @@ meas tran t_out when v(xcore.xarray.x30.gpa)=$vtp rise=1 from=$w0 to=$w1
 meas tran t_in when v(xcore.xarray.x30.gna)=$vtn rise=1 from=$w0 to=$w1
 let e2 = (t_in - t_out)*1e12
 let w0 = en_up2
-let w1 = w0 + 700e-12
+let w1 = w0 + 900e-12
 set w0 = "$&w0"
 set w1 = "$&w1"
 let t_out = 1
@@ -183,7 +185,7 @@ meas tran t_out when v(xcore.xarray.x30.gnb)=$vtn fall=1 from=$w0 to=$w1
 meas tran t_in when v(xcore.xarray.x30.gpb)=$vtp fall=1 from=$w0 to=$w1
 let e3 = (t_in - t_out)*1e12
 let w0 = en_down2
-let w1 = w0 + 700e-12
+let w1 = w0 + 900e-12
 set w0 = "$&w0"
 set w1 = "$&w1"
 let t_out = 1

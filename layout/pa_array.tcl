@@ -601,6 +601,15 @@ proc vddd_cover {x1 x2} {
 
 # metal1 to a metal3 phase line: via1 and via2 side by side on a metal2 pad
 # from is the side the metal1 comes from (-1 below, +1 above)
+# The corridor feed carries a whole line's charge, so its tap has cut arrays the width of the
+# feed rather than one cut each.
+proc feed_tap {x y w from} {
+    set hw [expr {max($w, 0.8) / 2.0}]
+    r metal2 [expr {$x - $hw - 0.1}] [expr {$y - 1.0}] [expr {$x + $hw + 0.1}] [expr {$y + 1.0}]
+    r via1 [expr {$x - $hw + 0.1}] [expr {$y + 0.25*$from}] [expr {$x + $hw - 0.1}] [expr {$y + 0.85*$from}]
+    r via2 [expr {$x - $hw + 0.1}] [expr {$y - 0.25*$from}] [expr {$x + $hw - 0.1}] [expr {$y - 0.85*$from}]
+}
+
 proc phase_tap {x y from} {
     r metal2 [expr {$x - 0.2}] [expr {$y - 0.65}] [expr {$x + 0.2}] [expr {$y + 0.65}]
     via1 $x [expr {$y + 0.4*$from}]
@@ -714,7 +723,7 @@ foreach net $phase_names i {0 1 2 3} {
     # widths in proportion to length give the four feeds the same resistance
     set w [expr {1.2 * ($top - $yl) / ($top - [lindex $y_phase 3])}]
     vwire metal1 $xv $yl $top $w
-    phase_tap $xv $yl 1
+    feed_tap $xv $yl $w 1
     box values [u [expr {$xv - 0.5}]] [u [expr {$top - 0.5}]] [u [expr {$xv + 0.5}]] [u $top]
     label $net FreeSans 0.3 0 0 0 c metal1
 }
