@@ -252,31 +252,55 @@ of slice B 1 µm short of the OUTN bus, so every slice B floats. The
 configuration's fault entry rebuilds the layout with ``make layout`` and
 expects LVS to fail, which it does.
 
+Extracted view for the benches
+------------------------------
+
+The models configuration simulates pa_array from the layout. ``make extract``
+draws the array, extracts it in Magic (layout/extract.tcl) with wiring
+capacitance down to the smallest coupling, finger by finger, and then merges
+the parallel fingers with ``python3 -m wptdrive.fingers``. The result,
+build/extracted/pa_array.spice, is named to signoff by the ``extracted`` key
+of pa_array, and signoff checks that it matches the schematic and carries at
+least half of Magic's own capacitance before any bench uses it.
+
+Three details make this netlist usable:
+
+* Magic extracts the hierarchy as drawn and writes it flat. A copy flattened
+  inside Magic first lost the vias under the VDD metal5, and VDD fell apart
+  into four nets.
+* The script renames the 31 cell instances x0 to x30 from their place in the
+  row and labels the switch nodes and switch gates of the unit cell, only in
+  its own copy, so the GDS that DRC and LVS read is unchanged. wptdrive.fingers
+  turns x0/swa into x0.swa, and the benches probe v(xcore.xarray.x0.swa) in
+  both views.
+* Magic's own merge (``ext2spice merge aggressive``) writes the whole
+  diffusion area of a net on one merged device and lets its M= multiply it
+  again. On the switch nodes that made the drain junctions 32 times too
+  large, and a tt power run gave 315 mW in the bridge. wptdrive.fingers
+  instead gives every terminal of a merged device the mean of its fingers'
+  areas, so the net keeps its drawn total.
+
+The merged netlist has 1364 transistors (merged from 4898 fingers), 496 MIM
+pieces and 5736 coupling capacitors. A 16-period power run of it took
+1 min 53 s of CPU at tt, against 1 min 50 s for the same deck on the
+schematic, both run with ngspice directly on this machine while other runs
+shared it.
+
+The schematic keeps its wire estimates for the benches that still simulate
+it: pa_cell has the extracted switch-node and gate loads between the marks
+``begin estimated wire loads`` and ``end estimated wire loads``, and pa_array
+the capacitance of each whole phase line between the same marks. ``make
+layout`` strips both blocks from the copies that LVS reads (build/lvs/).
+pa_core keeps the resistance estimates of the next section, which the
+extracted view needs as well, because its extraction is capacitance only.
+
+The harmonic bench stays on the schematic array (benches/harmonic.py), because
+the second harmonic is judged over mismatch samples and a merged device draws
+one mismatch value for all its fingers.
+
 Not done
 --------
 
-- The models configuration still simulates the schematic array. Its
-  extracted netlist, as signoff writes it, has every finger as a device of
-  its own (5,208 transistors against 1,116 in the schematic of the first
-  drawing), and a 16-period power run of it at tt did not finish within
-  signoff's 30-minute limit, where the schematic run takes under 4 CPU
-  minutes. So no coil power or efficiency figure comes from the extracted
-  layout yet. Magic can write the same extraction with parallel fingers
-  merged (``ext2spice merge aggressive`` after ``port makeall`` and
-  ``readspice``), one device with M= per schematic device and the
-  schematic's port order, and signoff's pex check accepted it through the
-  ``extracted`` key in a trial copy of this configuration. Its internal nets
-  keep Magic's names, so the gates and switch nodes that the benches probe
-  need labels in the script first. No bench has run on it yet.
-- Until then the schematic carries the drawn array's wiring as estimates.
-  pa_cell has the extracted switch-node and gate loads of the first drawing
-  between the marks ``begin estimated wire loads`` and ``end estimated wire
-  loads``, which ``make layout`` strips from the copy that LVS reads
-  (build/lvs/pa_cell.spice). pa_core has each phase line as its 12.2 Ω feed
-  and its extracted capacitance, and the buses and straps as the
-  quarter-point resistances above. The switch spines inside the cells
-  (0.07 Ω for the array) are not in the estimates.
-- No resistance extraction has been run to check the estimates above.
 - The OUTN bus runs along the far edge of the array, not beside OUTP along
   the pad side, because the cell is mirrored about the phase band. Its pads
   must reach it round the array ends or through the top level.

@@ -15,7 +15,12 @@ fingers adds about a third of its length resistance. Each phase feed lands on
 its line through one via1 cut and one via2 cut, 7.9 Ω together. Hand sums of
 these parts from the drawn geometry agree with the extraction within 0.2 Ω.
 
-Fix: none yet. pa_core still has 12.2 Ω feeds and no switch wiring, so the
+Fix, in part: each corridor feed now lands on its line through cut arrays the
+width of the feed (layout/pa_array.tcl, feed_tap), which passes DRC in both
+decks and LVS. No resistance extraction was run after that change. A via2
+row along the switch spines under the slices was tried as well, and Magic's
+rules refuse it (capm.8, via2 at least 0.1 µm from capm), so the tabs stay as
+they are. pa_core still has 12.2 Ω feeds and no switch wiring, so the
 schematic runs carry less resistance than the drawn array. The tab and zone
 vias are about 2.3 Ω of the 4.3 Ω that a pair has above its estimate, and
 wider via arrays there and at the feed landings would remove most of that.
