@@ -334,32 +334,32 @@ proc chain_rows {x0 phase kind prefix output y_edge dir x_phase x_en x_out x_vss
     set on ${prefix}_on
     if {$kind eq "p"} {
         set rowa [list \
-            [list n 3 1 $phase $stack $nand VSS] \
-            [list n 6 1 EN VSS $stack VSS] \
-            [list p 3 1 $phase VDDD $nand VDDD] \
-            [list p 3 1 EN VDDD $nand VDDD]]
+            [list n 2 1 $phase $stack $nand VSS] \
+            [list n 4.25 1 EN VSS $stack VSS] \
+            [list p 2 1 $phase VDDD $nand VDDD] \
+            [list p 4 1 EN VDDD $nand VDDD]]
         set rowb [list \
-            [list n 3.5 1 $nand VSS $off VSS] \
-            [list p 6 1 $nand VDDD $off VDDD] \
-            [list n 1.5 1 $nand VSS $on VSS] \
-            [list p 2 1 $nand VDDD $on VDDD]]
+            [list n 2.8 1 $nand VSS $off VSS] \
+            [list p 4.25 1 $nand VDDD $off VDDD] \
+            [list n 1 1 $nand VSS $on VSS] \
+            [list p 1.5 1 $nand VDDD $on VDDD]]
         set rowc [list \
-            [list p 5 6 $off VDDD $output VDDD] \
-            [list n 3.5 4 $on VSS $output VSS]]
+            [list p 4 6 $off VDDD $output VDDD] \
+            [list n 2.5 4 $on VSS $output VSS]]
     } else {
         set rowa [list \
-            [list n 4 1 $phase $stack $nand VSS] \
-            [list n 4 1 EN VSS $stack VSS] \
-            [list p 2.5 1 $phase VDDD $nand VDDD] \
+            [list n 2 1 $phase $stack $nand VSS] \
+            [list n 3.5 2 EN VSS $stack VSS] \
+            [list p 1.25 1 $phase VDDD $nand VDDD] \
             [list p 1 1 EN VDDD $nand VDDD]]
         set rowb [list \
-            [list p 3.5 1 $nand VDDD $off VDDD] \
-            [list n 1.5 1 $nand VSS $off VSS] \
-            [list p 3.5 1 $nand VDDD $on VDDD] \
-            [list n 1.5 1 $nand VSS $on VSS]]
+            [list p 1 1 $nand VDDD $off VDDD] \
+            [list n 1 1 $nand VSS $off VSS] \
+            [list p 2.5 1 $nand VDDD $on VDDD] \
+            [list n 1 1 $nand VSS $on VSS]]
         set rowc [list \
-            [list n 5 2 $off VSS $output VSS] \
-            [list p 4.5 3 $on VDDD $output VDDD]]
+            [list n 2 2 $off VSS $output VSS] \
+            [list p 3.2 3 $on VDDD $output VDDD]]
     }
 
     # the joins between rows run past the ends of the NAND and pre-driver rows
