@@ -15,7 +15,7 @@ from wptdrive.network import Network, start_state  # noqa: E402
 # code 10 against 752 ps at code 31, tt, with the kit clock buffer then in front).
 CORNERS = {
     "tt": {"rs": 1.2, "first_edge": 884e-12},
-    "ss": {"rs": 1.65, "first_edge": 1034e-12},
+    "ss": {"rs": 1.65, "first_edge": 1049e-12},
     "ff": {"rs": 1.0, "first_edge": 711e-12},
 }
 EDGE_PER_CODE = 2.33e-12
