@@ -59,71 +59,91 @@ load fixed: for each width it settles the drops at the peak bridge current
 (44 mV and 79 mV at the chosen width, far below the optimum's), takes Ron
 from the block runs at those drops, and scales the coil power of a measured
 power run by the change of the bridge's series resistance. The reference run
-is the tt power run of this commit at 64 um and 160 um per cell (20.19 dBm,
-schematic). Switch-gate power scales with the width from the 58 mW of the
-loss budget below.
+is the tt power run of this commit at 64 um and 160 um per cell (20.16 dBm,
+schematic with the drawn wire loads). Switch-gate power is scaled with the
+width from the 74 mW of the loss budget below, which overstates the saving a
+little because the gate wiring stays.
 
 =======  =======  ===============  ==========  ==============  ============
 Wn (um)  Wp (um)  Ron,n + Ron,p    Coil power  Over 20.15 dBm  Switch gates
 =======  =======  ===============  ==========  ==============  ============
-56       140      1.36 ohm         20.12 dBm   -0.03 dB        51 mW
-60       150      1.27 ohm         20.16 dBm   0.01 dB         54 mW
-64       160      1.18 ohm         20.19 dBm   0.04 dB         58 mW
-68       170      1.11 ohm         20.22 dBm   0.07 dB         62 mW
-75       188      1.01 ohm         20.26 dBm   0.11 dB         68 mW
+56       140      1.36 ohm         20.09 dBm   -0.06 dB        65 mW
+60       150      1.27 ohm         20.13 dBm   -0.02 dB        69 mW
+64       160      1.18 ohm         20.16 dBm   0.01 dB         74 mW
+68       170      1.11 ohm         20.19 dBm   0.04 dB         79 mW
+75       188      1.01 ohm         20.23 dBm   0.08 dB         87 mW
 =======  =======  ===============  ==========  ==============  ============
 
-The scaling agrees with a run of the same drivers at 75 um and 190 um, which
-gave 20.27 dBm. The power changes by only 0.03 dB for each 4 um of NMOS, while
-the switch gates change by 4 mW, so we built 64 um and 160 um per cell and
-leg, the narrowest width that keeps the 0.15 dB of spare over the 20 dBm of
-function_typical. That leaves only 0.04 dB for extraction, which we accept
-because efficiency is the tighter row. The wiring resistance of the grid and
-the bondwires is already in the schematic, so extraction mainly adds
-capacitance, which slows the edges and costs efficiency more than power. If
-the extracted array misses 20.15 dBm, 68 um and 170 um buys 0.03 dB for 4 mW
-of gate power and about 2 mW in the chains.
+A power run of the first-cut chains at 60 um and 150 um (variant w60 below)
+gave 0.04 dB less coil power and 4.8 mW less supply than at 64 um and 160 um,
+close to the scaling. The width stays at 64 um and 160 um, because the
+narrower switches would take the coil below 20.15 dBm, which keeps 0.15 dB
+over the 20 dBm of function_typical for extraction. Each 4 um of NMOS moves
+the efficiency by only about 0.35 points, against 1.5 to 2.7 points for the
+chain sizes below.
 
 Drivers
 -------
 
 Each switch gate has its own chain: a NAND of its phase and EN, then two
 pre-drivers, then a final stage split into a turn-off half and a turn-on half
-with separate gates. The turn-off half is large, so a switch is cut off fast
-(a 30 um pfet for the 160 um PMOS, a 10 um nfet for the 64 um NMOS), and the
-turn-on half has about half its drive. The pre-driver of the turn-on half is
-skewed so that its output moves last when the switch turns on and first when
-it turns off, so the two halves never conduct together. The loss budget below
-measures their common current at under 0.1 mW for the whole array. Widths in
-um, with fingers in parentheses:
+with separate gates. The pre-driver of the turn-on half is skewed so that its
+output moves last when the switch turns on and first when it turns off, so the
+two halves never conduct together. Widths in um, with fingers in parentheses:
 
-==============================  ====================  ====================
-Stage                           Pull-up chain         Pull-down chain
-                                (PMOS gate)           (NMOS gate)
-==============================  ====================  ====================
-NAND, phase input               nfet 3, pfet 3        nfet 4, pfet 2.5
-NAND, EN input                  nfet 6, pfet 3        nfet 4, pfet 1
-Pre-driver of the turn-off half nfet 3.5, pfet 6      nfet 1.5, pfet 3.5
-Pre-driver of the turn-on half  nfet 1.5, pfet 2      nfet 1.5, pfet 3.5
-Turn-off half                   pfet 30 (6)           nfet 10 (2)
-Turn-on half                    nfet 14 (4)           pfet 13.5 (3)
-Switch                          pfet 160 (32)         nfet 64 (16)
-==============================  ====================  ====================
+===============================  ====================  ====================
+Stage                            Pull-up chain         Pull-down chain
+                                 (PMOS gate)           (NMOS gate)
+===============================  ====================  ====================
+NAND, phase input                nfet 2, pfet 2        nfet 2, pfet 1.25
+NAND, EN input                   nfet 4.25, pfet 4     nfet 7 (2), pfet 1
+Pre-driver of the turn-off half  nfet 2.8, pfet 4.25   nfet 1, pfet 1
+Pre-driver of the turn-on half   nfet 1, pfet 1.5      nfet 1, pfet 2.5
+Turn-off half                    pfet 24 (6)           nfet 4 (2)
+Turn-on half                     nfet 10 (4)           pfet 9.6 (3)
+Switch                           pfet 160 (32)         nfet 64 (16)
+===============================  ====================  ====================
 
-The pre-drivers are a third of the final stage, not a sixth. A first try with
-smaller pre-drivers (about a fifth) and 10 um turn-on halves turned the
-switches on so late that the gaps below grew to 110 ps to 160 ps at tt and the
-coil got only 19.5 dBm, because the switch nodes stalled halfway through
-their edges.
+The chains are about 0.7 of the first split design, with three changes of
+timing. A run at full code shows why (waveforms of cell 0 in the sensed power
+bench, tt): both edges of the switch node are hard-switched, because the
+load current at the edges (about 2 mA a cell) moves a switch node, about
+0.35 pF, by only 0.4 V in the dead time. The switches therefore gain nothing from
+a long dead time, while every picosecond in which neither switch conducts
+costs coil power. What we found, one change at a time:
+
+- Scaling every chain device by 0.7 saved 14 mW and cost 0.07 dB of coil
+  power, and by 0.5 saved 28 mW for 0.18 dB (variants e1 and e2). The limit
+  is the gap at the falling edge at ff, where the PMOS must be off before the
+  NMOS turns on. On that path the nfet of the turn-off pre-driver and the
+  turn-off half are kept at 0.8.
+- A late NMOS turn-off raises the coil power for little supply. It shortens
+  the time after the NMOS lets go in which the switch node waits for the
+  PMOS. The pull-down chain's turn-off pre-driver is a 1 um pfet and its
+  turn-off half 4 um, with the pull-down NAND's EN nfet at 7 um so that a
+  rising EN still turns the NMOS off before the PMOS turns on.
+- A faster PMOS turn-on (stronger turn-on pre-driver, variant b3) added
+  5 mW of switching loss and almost no coil power. A slower one (b5) saved
+  supply but lost more coil power than it saved. The turn-on paths therefore
+  stay as they were relative to the switch.
+
+The pull-down NAND's EN nfet has two fingers of 3.5 um, because one finger
+of 7 um would make its row taller. The row is one finger longer and still
+ends 2 um short of the joins between the rows.
 
 A disabled cell holds both legs low exactly as before: EN low forces every
-NAND high, which turns both PMOS off and both NMOS on.
+NAND high, which turns both PMOS off and both NMOS on. The off bench at tt
+gives -146 dBm in the coil at code 0 with this cell.
 
 Phase edges get the dead time of pa_clkgen (40 ps at tt). Enable edges get
-none, because EN reaches both chains of a leg at the same instant. The
-pull-down chain's NAND therefore has a 1 um EN pfet against a 2.5 um phase
-pfet, so a falling EN turns the nfet on late without slowing the phase edges
-(doc/failures, switch overlap at enable edges).
+none, because EN reaches both chains of a leg at the same instant, so the
+gap at a rising EN comes only from the chains: the pull-down NAND trips
+early (7 um nfet against a 1 um pfet on EN) and the pull-up NAND late (4 um
+pfet against 4.25 um of nfet). The pull-up NAND's EN nfet must not be smaller.
+When EN falls at the instant PHA rises, as it does at ss in the gate gap
+bench, a weaker stack leaves the PMOS gate with a runt that never reaches
+its threshold, and the bench's enable measure then finds no edge and fails
+(failure note Enable edge inside a phase edge).
 
 ``benches/gate_gap.sp`` runs the whole array for 6 ns with a 19 ohm load in
 place of the L-match (its impedance at 990 MHz), which settles in two periods.
@@ -132,18 +152,67 @@ the incoming one crossing its own, at the phase edges of cells 0 and 16 and at
 four enable edges of cell 30. The thresholds come from the kit model at the
 corner (vth of one 5 um finger at 50 mV). The own row gate_overlap holds the
 least gap to zero or more. Gaps on the schematic, with the pa_cell of this
-commit
-(``signoff sim signoff/libwptdrive.toml gate_gap --corner C``), the least of
-cells 0 and 16 and of legs A and B:
+commit (``signoff sim signoff/libwptdrive.toml gate_gap --corner C``), the
+least of legs A and B (cells 0 and 16 give the same figures):
 
 ======  ================  ================  ================  ================
 Corner  Phase, PMOS off   Phase, NMOS off   EN on (NMOS off,  EN off (PMOS off,
         to NMOS on        to PMOS on        PMOS on)          NMOS on)
 ======  ================  ================  ================  ================
-tt      31 ps             86 ps             24 ps             111 ps
-ss      60 ps             120 ps            30 ps             142 ps
-ff      14 ps             71 ps             24 ps             99 ps
+tt      22 ps             37 ps             15 ps             114 ps
+ss      53 ps             62 ps             23 ps             188 ps
+ff      6.7 ps            26 ps             6.7 ps            129 ps
 ======  ================  ================  ================  ================
+
+The first split design had 31 ps, 86 ps, 24 ps and 111 ps at tt and 14 ps,
+71 ps, 24 ps and 99 ps at ff with the first-cut wire estimates, and a least
+gap of 24.7 ps, 31.3 ps and 11.1 ps at tt, ss and ff with the drawn ones. The
+shorter gaps are the point of the new sizes. At ff only 6.7 ps is left, so
+extraction of the driver wiring must be checked against this bench first.
+
+Variants
+--------
+
+Each variant changed only the chain devices of pa_cell (switches at 64 um
+and 160 um unless noted) and was run at tt in the deck that
+``signoff sim signoff/libwptdrive.toml power --corner tt`` writes, run
+directly in ngspice with 0 V sources added to sense the sub-blocks (they
+change no figure), and in the gate gap deck at ff. Schematic with the drawn
+wire loads, 16 periods. Efficiency and supply are those of the power bench.
+
+=======  ============================================  =====  ==========  ======  =====  ==========
+Variant  Change against the first split design         Coil   Efficiency  Supply  VDDD   Least gap
+                                                       (dBm)  (%)         (mW)    (mW)   at ff (ps)
+=======  ============================================  =====  ==========  ======  =====  ==========
+base     first split design (commit f7c9325)           20.09  38.04       268.4   129.3  11.1
+v1       turn-on halves 7 um                           19.83  38.02       253.1   122.1
+b1       turn-on halves 20 um and 14.7 um              20.08  37.08       274.5   135.6
+b3       pull-up turn-on pre-driver pfet 4 um          20.10  37.08       276.2   131.7
+b5       pull-up turn-on pre-driver pfet 1.4 um        20.00  37.88       263.8   128.8
+c1       NAND gates about 0.6                          20.05  38.13       265.2   127.4  fails (1)
+c2       turn-off pre-drivers about 0.7                20.14  38.30       269.9   127.7  8.2
+c4       turn-off halves 24 um and 8 um                20.10  38.30       267.1   126.7  2.0
+w60      switches 60 um and 150 um                     20.05  38.40       263.6   125.9
+d3       pull-down turn-off path weaker                20.14  38.28       269.8   128.0  6.4
+e1       every chain device 0.7                        20.02  39.58       254.1   115.9  0.1
+e2       every chain device 0.5                        19.91  40.72       240.6   106.0  fails (2)
+g1       e1, pull-up turn-off path 0.8, late NMOS off  20.10  40.10       255.2   115.9  11.6
+h4       g1, smaller NANDs, later NMOS off             20.14  40.43       255.7   113.0  7.0 (3)
+vd       as built, NMOS off later still                20.19  39.86       261.9   115.2  3.2
+built    as built                                      20.16  39.97       259.4   115.3  6.7
+=======  ============================================  =====  ==========  ======  =====  ==========
+
+(1) The bench's enable-off measure found no edge. (2) The PMOS turned off
+after the NMOS turned on, by 14 ps. (3) At ss the enable-off measure found no
+edge (the runt case above), so h4 was not kept although it was the most
+efficient variant that met the gaps at ff.
+
+Scaling the chains is worth 1.5 to 2.7 points, and every other change is
+worth a few tenths at most, each bought with coil power or with gap margin.
+The built design is the most efficient that keeps 20.15 dBm at tt, a
+measurable gap at every corner and every enable edge, and rows that fit.
+It misses the 42% we aimed for at tt by 2 points (failure note Efficiency of
+the chain sizes below 42%).
 
 Supply decoupling
 -----------------
@@ -189,51 +258,41 @@ cannot afford as it stands (doc/failures, supply ring).
 Loss budget
 -----------
 
-One tt power run at full code on the schematic, 16 periods, with the figures
-of its last period. Each line was measured in a copy of the power bench in
-which 0 V sources sense the currents of the sub-blocks: every final driver
-stage draws its supply through its own source (one for the pull-ups and one
-for the pull-downs of each of the four chains, summed over the 31 cells),
-the NAND gates and pre-drivers through another, pa_clkgen through a third,
-and every switch has a source in series with its gate and one with its drain.
+One tt power run at full code on the schematic with the drawn wire loads,
+16 periods, with the figures of its last period. Each line was measured in
+the sensed copy of the power bench described under Variants: 0 V sources in
+cell 0 sense the supply of its NAND gates, of its pre-drivers and of its
+final stages, the current into each switch gate and each switch drain, and
+the line is 31 times that of cell 0 (all cells switch alike at full code).
 
-================================  =========  =========  ================================================
-Line (mW)                         First cut  As built   How it was obtained
-================================  =========  =========  ================================================
-Coil power, fundamental           108.1      104.5      Fourier component of the coil current
-Switch gates                      69.0       58.0       positive charge into the 124 switch gates, times VDD f
-Final driver stages, own          8.6        9.5        final-stage supply power minus the switch gates
-Crowbar of the final stages       0.0        0.1        smaller of the pull-up and pull-down currents
-NAND gates and pre-drivers        34.8       30.7       their supply power
-Clock generator and phase lines   12.1       11.2       pa_clkgen supply power
-Switch-node charge and overlap    16.4       11.5       switch dissipation while abs(VDS) > 0.25 V
-Conduction                        5.7        6.5        switch dissipation while abs(VDS) <= 0.25 V
-Network and bias                  13.3       12.5       the rest (bondwires, L-match, pads, bias, taps)
-Supply                            268.9      244.4      board supply power
-Efficiency                        40.2%      42.7%
-================================  =========  =========  ================================================
+================================  ===========  =========  ================================================
+Line (mW)                         First split  As built   How it was obtained
+================================  ===========  =========  ================================================
+Coil power, fundamental           102.1        103.7      Fourier component of the coil current
+Switch gates                      75.2         74.3       positive charge into the 124 switch gates, times VDD f
+Final driver stages, own          7.8          5.4        final-stage supply power minus the switch gates
+NAND gates                        8.6          5.7        their supply power
+Pre-drivers                       21.4         14.6       their supply power
+Clock generator and phase lines   16.3         15.4       VDDD power less that of the 31 cells
+Switch-node charge and overlap    18.1         19.3       switch dissipation while abs(VDS) > 0.25 V
+Conduction                        6.9          7.3        switch dissipation while abs(VDS) <= 0.25 V
+Network and bias                  12.0         13.7       the rest (bondwires, L-match, pads, bias, taps)
+Supply                            268.4        259.4      board supply power
+Efficiency                        38.0%        40.0%
+================================  ===========  =========  ================================================
 
-Both columns carry the undamped supply ring of the MIM-only decoupling, so
-the last line of each is uncertain by a few mW. The sensed runs agree with
-the plain power bench to within 1 mW of supply power. The output network alone
-(bondwires, L-match and coil harmonics, from the power leaving the pads)
-takes 7.7 mW and 7.5 mW. VDDD powers add up to the measured VDDD supply within
-0.9 mW and 0.3 mW.
+The first column is the first split design of commit f7c9325 in the same
+bench. As a check, 74 mW of switch gates is C VDD^2 f with C = 23 pF, or
+187 fF a gate, against 165 fF and 92 fF of PMOS and NMOS gate
+from the characterisation plus 50 fF and 35 fF of wiring. The clock line
+checks too: four phase lines of 0.68 pF to 0.74 pF and 31 NAND inputs of
+about 4 fF each are 3.4 pF, or 11 mW, and pa_clkgen's own stages the rest.
 
-The chains' own loss was mostly not crowbar. The final stages of the first
-cut conducted through for under 0.1 mW, and most of the 43 mW that the chains
-spent went into charging the gates and drains of the final stages, whose size
-is set by the speed at which they must turn a switch off. Splitting the final
-stage and tapering the stages before it, together with the narrower switches,
-saved 3 mW in the chains and 11 mW of switch gate charge. The longer dead time
-saved 5 mW of switch-node charge: the load current carries the switch nodes
-further before the incoming switch turns on, as the waveforms of the gate gap
-bench show.
-
-The 47% we aimed for at tt is not reached. With the switch gates fixed by the
-coil power, the 50 mW of chains and clock is what is left, and it is
-dominated by the gate charge of final stages that must stay large. The damped
-MOS decoupling would add about 1.4 points (44.3% in the run above).
+The chains (NAND, pre-drivers, final stages) take 26 mW, against 38 mW
+before, and the switch gates and the phase lines, which no chain size
+changes, take 90 mW. That is why 42% is out of reach with chain sizes alone
+at the present width: it would need the supply at 246 mW with the coil at
+103.5 mW, 13 mW below the built design.
 
 As built
 --------
@@ -241,26 +300,40 @@ As built
 Each cell has 64 um of nfet (16 fingers of 4 um) and 160 um of pfet
 (32 fingers of 5 um) per leg, so the array has 1984 um and 4960 um per leg and
 Ron,n + Ron,p = 1.18 ohm at tt. Figures of the power bench at full code, on the
-schematic (``signoff sim signoff/libwptdrive.toml power --corner C``):
+schematic with the drawn wire loads
+(``signoff sim signoff/libwptdrive.toml power --corner C``, the run at 85 C
+left out):
 
 =====================  =========  =========  =========
 Figure                 tt         ss         ff
 =====================  =========  =========  =========
-coil_dbm               20.19      18.78      21.26
-efficiency_pct         42.9       41.7       43.5
-supply_mw              243.4      181.3      307.2
-driver_mw              109.6      87.7       136.9
-bridge_mw              133.8      93.6       170.4
-supply_excursion_mv    247        387        187
-first_edge_ps          736        951        567
-settle_db              0.0064     0.0077     0.0002
+coil_dbm               20.16      18.77      21.16
+efficiency_pct         39.97      39.39      40.06
+supply_mw              259.4      191.3      326.4
+driver_mw              115.3      90.6       142.3
+bridge_mw              144.1      100.7      184.1
+supply_excursion_mv    332        336        247
+first_edge_ps          892        1057       727
+settle_db              0.0004     0.0143     0.0032
 =====================  =========  =========  =========
 
-The first cut gave 20.34 dBm, 19.19 dBm and 21.38 dBm and 40.3%, 41.4% and
-41.2% in the same runs. The narrower switches and the longer dead time cost
-0.15 dB at tt and 0.41 dB at ss, where the gaps are longest. The first bridge
-edge moved by -16 ps, +8 ps and -3 ps against the steady start's numbers,
-which we left as they were, because settle_db stays under 0.01 dB at every
-corner. The same bench at 85 C (``--at temp=85``) gave 20.13 dBm and 41.9% at
-tt, where the first cut gave 39.6%, and 21.08 dBm, 41.6% and 14.2 mA of peak
-pad diode current at ff. No run with extracted wiring was made.
+The first split design gave 20.09 dBm, 18.62 dBm and 21.17 dBm and 38.0%,
+36.4% and 38.4% in the same runs (.ci/run of commit f7c9325). The first
+bridge edge moved by +8 ps, +46 ps and +16 ps against the steady start's
+numbers, so the one at ss was moved to 1049 ps in the steady-start script
+(``make steady``), which left 7.5 ps. At ss the run has not settled to
+0.01 dB in 16 periods, as before (power_settled stands in signoff/pending).
+Its efficiency moved from 39.9% to 39.5% and 39.4% as the start was moved
+twice, so the ss figure is uncertain by a few tenths. The same
+variant with turn-on halves of 9.8 um and 9.45 um stopped at ss at 14.3 ns
+with "timestep too small" at a pad diode node; 10 um and 9.6 um run through.
+No run with extracted wiring was made, and the runs at 85 C were not repeated.
+
+Layout
+------
+
+The chain rows of the array's layout script carry the sizes above (``make
+layout``). Every row keeps its finger count except the pull-down NAND row,
+which gains the second finger of its EN nfet, and no row is taller than
+before. ``signoff run signoff/pa_array.toml --only lvs`` and ``--only drc``
+pass on the drawn array of this commit (105 s and 169 s).

@@ -15,13 +15,13 @@ R_LOAD = 20.0            # differential load presented by the L-match
 P_TARGET = 0.1125        # W at the bridge output for about 20.2 dBm at the coil
 DRIVER_EXCESS = 1.5      # chain gates over switch gates, as in the reference design
 
-# Fixed-load iteration. The power bench at tt with the split drivers measured REF_DBM at
+# Fixed-load iteration. The power bench at tt with the drawn wire loads measured REF_DBM at
 # REF_WN and REF_WP per cell; the bridge sees R_BENCH in series with the switches and
 # R_WIRE of grid and bondwires. What is left over SPEC_DBM + SPARE_DB is all that
 # extraction may cost.
 REF_WN, REF_WP = 64.0, 160.0
-REF_DBM = 20.19
-REF_GATE_MW = 58.0
+REF_DBM = 20.16
+REF_GATE_MW = 74.0
 R_BENCH = 20.78
 R_WIRE = 0.14
 CELLS = 31
