@@ -132,8 +132,10 @@ of 7 um would make its row taller. The row is one finger longer and still
 ends 2 um short of the joins between the rows.
 
 A disabled cell holds both legs low exactly as before: EN low forces every
-NAND high, which turns both PMOS off and both NMOS on. The off bench at tt
-gives -146 dBm in the coil at code 0 with this cell.
+NAND high, which turns both PMOS off and both NMOS on. The off bench gives
+-146 dBm, -137 dBm and -92 dBm in the coil at code 0 at tt, ss and ff with
+this cell, and 0.87 dBm at tt in a copy with the planted fault that ties the
+leg A pull-up NAND's EN inputs to VDDD.
 
 Phase edges get the dead time of pa_clkgen (40 ps at tt). Enable edges get
 none, because EN reaches both chains of a leg at the same instant, so the
