@@ -67,9 +67,10 @@ XCD VDD VSS sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6 $ 10 pF, 310 pF in the arra
 XCDD VDDD VSS sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pF, ten times the charge of one driver edge
 
 * begin estimated wire loads
-* The first extraction of the drawn array gave these per cell, within 15% of the present
-* one (doc/layout.rst). LVS reads the cell without the lines between the begin and end
-* marks (make layout).
+* Extraction of the drawn array gave these per cell (doc/layout.rst), the switch nodes and
+* gates from its first drawing and the driver nets from the present one. They serve the
+* benches that run the schematic. LVS reads the cell without the lines between the begin
+* and end marks (make layout).
 CSA swa VSS 98f $ slice bottom plate and drain wiring to the supplies and gates
 CSB swb VSS 98f
 COA swa OUTP 73f $ drain wiring under the OUTP bus
@@ -78,6 +79,23 @@ CGPA gpa VSS 50f $ gate wiring across 32 fingers
 CGPB gpb VSS 50f
 CGNA gna VSS 35f $ gate wiring across 16 fingers
 CGNB gnb VSS 35f
+* driver wiring, the tracks of each row and the joins between rows
+CWPA pa_nand VSS 22f $ NAND outputs
+CWPB pb_nand VSS 22f
+CWNA na_nand VSS 19f
+CWNB nb_nand VSS 19f
+CWPAOFF pa_off VSS 18f $ pre-driver outputs
+CWPBOFF pb_off VSS 18f
+CWNAOFF na_off VSS 14f
+CWNBOFF nb_off VSS 14f
+CWPAON pa_on VSS 12f
+CWPBON pb_on VSS 12f
+CWNAON na_on VSS 12f
+CWNBON nb_on VSS 12f
+CWPAST pa_stack VSS 6f $ NAND stack nodes
+CWPBST pb_stack VSS 6f
+CWNAST na_stack VSS 6f
+CWNBST nb_stack VSS 6f
 * end estimated wire loads
 
 .ends pa_cell

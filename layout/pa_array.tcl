@@ -154,12 +154,14 @@ proc riser {x y net tracks rails} {
 
 # draw the track or rail at y across every riser that reached it, out to x_extra if given
 proc close_track {y w {x_extra ""}} {
-    set xs $::reach($y)
+    # a track that only its vertical reaches is a stub under that vertical
+    set xs {}
+    if {[info exists ::reach($y)]} { set xs $::reach($y) }
     if {$x_extra ne ""} { lappend xs $x_extra }
     set x1 [tcl::mathfunc::min {*}$xs]
     set x2 [tcl::mathfunc::max {*}$xs]
     hwire metal2 $y [expr {$x1 - 0.2}] [expr {$x2 + 0.2}] $w
-    unset ::reach($y)
+    unset -nocomplain ::reach($y)
 }
 
 # Bridge legs
