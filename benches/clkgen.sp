@@ -199,6 +199,9 @@ end
 let supply_current = 1
 meas tran supply_current avg i(Vsupply) from=$&power_from to=$&power_to > /dev/null
 let found = found * (supply_current lt 0)
+let tap_current = 1
+meas tran tap_current avg i(Vcell) from=$&power_from to=$&power_to > /dev/null
+let found = found * (tap_current lt 0)
 
 * CLK edge at the pin, 20% to 80%
 let pin_low = -1
@@ -234,11 +237,12 @@ let compl_skew_ps = (skew_ab + skew_bb + abs(skew_ab - skew_bb)) / 2 * 1e12
 
 let delay_ps = ((a_rise1 - clock_rise1) + (a_rise2 - clock_rise2) + (a_rise3 - clock_rise3)) / 3 * 1e12
 let clkgen_mw = -supply_current * v(board)[0] * 1e3
+let taps_mw = -tap_current * v(vcell)[0] * 1e3
 let pin_edge_ps = (pin_high - pin_low) * 1e12
 let edge_ps = ((far_high1 - far_low1) + (far_high2 - far_low2) + (far_high3 - far_low3)) / 3 * 1e12
 
 print duty_skew_ps duty_skew_abs_ps nonoverlap_ab_ps nonoverlap_ba_ps
 print compl_skew_ps delay_ps clkgen_mw edge_ps pin_edge_ps
-print duty_skew_far_ps deadtime_far_ps deadtime_near_ps
+print duty_skew_far_ps deadtime_far_ps deadtime_near_ps taps_mw
 .endc
 .end

@@ -65,22 +65,22 @@ XOUT_A_INV_P a_split nand_a VDDD VDDD sky130_fd_pr__pfet_01v8 w=7.4 l=0.15 nf=2 
 XOUT_A_PASS_N ab_split VDDD nand_a VSS sky130_fd_pr__nfet_01v8 w=3.65 l=0.15 nf=1 ad=1.0585 as=1.0585 pd=7.88 ps=7.88
 * PHAB rise path; trimmed with the inverter so that PHAB rises 4 to 7 ps before PHA falls
 XOUT_A_PASS_P ab_split VSS nand_a VDDD sky130_fd_pr__pfet_01v8 w=6.1 l=0.15 nf=2 ad=0.8845 as=1.769 pd=6.68 ps=13.36
-* taper 4 into the last stage
-XDRIVE_A1_N a_mid a_split VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* taper 4.6 into the last stage
+XDRIVE_A1_N a_mid a_split VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * ratio 1.8, set with the output split for the complement alignment
-XDRIVE_A1_P a_mid a_split VDDD VDDD sky130_fd_pr__pfet_01v8 w=14.5 l=0.15 nf=4 ad=2.1025 as=3.1537 pd=15.66 ps=23.49
-* drives about 500 fF of phase line with taper 4, 57 ps edge at the far end
-XDRIVE_A2_N PHA a_mid VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XDRIVE_A1_P a_mid a_split VDDD VDDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+* drives the drawn line (0.82 pF to 0.89 pF behind 12.2 ohm), 101 ps edge at the far cell at tt
+XDRIVE_A2_N PHA a_mid VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 * pfet 2.3 times the nfet for even line edges
-XDRIVE_A2_P PHA a_mid VDDD VDDD sky130_fd_pr__pfet_01v8 w=70 l=0.15 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
-* taper 4 into the last stage
-XDRIVE_AB1_N ab_mid ab_split VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XDRIVE_A2_P PHA a_mid VDDD VDDD sky130_fd_pr__pfet_01v8 w=92 l=0.15 nf=18 ad=13.34 as=14.8222 pd=97.22 ps=108.0222
+* taper 4.6 into the last stage
+XDRIVE_AB1_N ab_mid ab_split VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * ratio 1.8, set with the output split for the complement alignment
-XDRIVE_AB1_P ab_mid ab_split VDDD VDDD sky130_fd_pr__pfet_01v8 w=14.5 l=0.15 nf=4 ad=2.1025 as=3.1537 pd=15.66 ps=23.49
-* drives about 500 fF of phase line with taper 4, 57 ps edge at the far end
-XDRIVE_AB2_N PHAB ab_mid VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XDRIVE_AB1_P ab_mid ab_split VDDD VDDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+* drives the drawn line (0.82 pF to 0.89 pF behind 12.2 ohm), 101 ps edge at the far cell at tt
+XDRIVE_AB2_N PHAB ab_mid VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 * pfet 2.3 times the nfet for even line edges
-XDRIVE_AB2_P PHAB ab_mid VDDD VDDD sky130_fd_pr__pfet_01v8 w=70 l=0.15 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
+XDRIVE_AB2_P PHAB ab_mid VDDD VDDD sky130_fd_pr__pfet_01v8 w=92 l=0.15 nf=18 ad=13.34 as=14.8222 pd=97.22 ps=108.0222
 
 * PHB and PHBB drivers
 * sets the fall of PHB against the rise of PHBB
@@ -91,20 +91,20 @@ XOUT_B_INV_P b_split nand_b VDDD VDDD sky130_fd_pr__pfet_01v8 w=7.4 l=0.15 nf=2 
 XOUT_B_PASS_N bb_split VDDD nand_b VSS sky130_fd_pr__nfet_01v8 w=3.65 l=0.15 nf=1 ad=1.0585 as=1.0585 pd=7.88 ps=7.88
 * PHBB rise path; trimmed with the inverter so that PHBB rises 4 to 7 ps before PHB falls
 XOUT_B_PASS_P bb_split VSS nand_b VDDD sky130_fd_pr__pfet_01v8 w=6.1 l=0.15 nf=2 ad=0.8845 as=1.769 pd=6.68 ps=13.36
-* taper 4 into the last stage
-XDRIVE_B1_N b_mid b_split VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* taper 4.6 into the last stage
+XDRIVE_B1_N b_mid b_split VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * ratio 1.8, set with the output split for the complement alignment
-XDRIVE_B1_P b_mid b_split VDDD VDDD sky130_fd_pr__pfet_01v8 w=14.5 l=0.15 nf=4 ad=2.1025 as=3.1537 pd=15.66 ps=23.49
-* drives about 500 fF of phase line with taper 4, 57 ps edge at the far end
-XDRIVE_B2_N PHB b_mid VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XDRIVE_B1_P b_mid b_split VDDD VDDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+* drives the drawn line (0.82 pF to 0.89 pF behind 12.2 ohm), 101 ps edge at the far cell at tt
+XDRIVE_B2_N PHB b_mid VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 * pfet 2.3 times the nfet for even line edges
-XDRIVE_B2_P PHB b_mid VDDD VDDD sky130_fd_pr__pfet_01v8 w=70 l=0.15 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
-* taper 4 into the last stage
-XDRIVE_BB1_N bb_mid bb_split VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XDRIVE_B2_P PHB b_mid VDDD VDDD sky130_fd_pr__pfet_01v8 w=92 l=0.15 nf=18 ad=13.34 as=14.8222 pd=97.22 ps=108.0222
+* taper 4.6 into the last stage
+XDRIVE_BB1_N bb_mid bb_split VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * ratio 1.8, set with the output split for the complement alignment
-XDRIVE_BB1_P bb_mid bb_split VDDD VDDD sky130_fd_pr__pfet_01v8 w=14.5 l=0.15 nf=4 ad=2.1025 as=3.1537 pd=15.66 ps=23.49
-* drives about 500 fF of phase line with taper 4, 57 ps edge at the far end
-XDRIVE_BB2_N PHBB bb_mid VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XDRIVE_BB1_P bb_mid bb_split VDDD VDDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74
+* drives the drawn line (0.82 pF to 0.89 pF behind 12.2 ohm), 101 ps edge at the far cell at tt
+XDRIVE_BB2_N PHBB bb_mid VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 * pfet 2.3 times the nfet for even line edges
-XDRIVE_BB2_P PHBB bb_mid VDDD VDDD sky130_fd_pr__pfet_01v8 w=70 l=0.15 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64
+XDRIVE_BB2_P PHBB bb_mid VDDD VDDD sky130_fd_pr__pfet_01v8 w=92 l=0.15 nf=18 ad=13.34 as=14.8222 pd=97.22 ps=108.0222
 .ends
