@@ -10,7 +10,7 @@ leg B low, and PHB does the opposite. The block is 44 transistors
 ======  =========  ==================================================
 Port    Direction  Use
 ======  =========  ==================================================
-CLK     in         host clock at the pin (README, CLK pin)
+CLK     in         host clock at the pin (README, section CLK pin)
 PHA     out        phase A line, high while leg A is high
 PHAB    out        complement of PHA
 PHB     out        phase B line, high while leg B is high
@@ -34,31 +34,59 @@ delays, plus the clock's own high time minus its low time. As an example, a
 pass gate that is 5 ps slower than the inverter makes PHA 10 ps longer than
 PHB, which is 1% of the period.
 
-Both halves are arranged to hand a falling edge to the same buffer (the pass
-gate passes the falling clock, the inverter falls on the rising clock). The
-buffers then see the same kind of edge, driven by an nfet in both halves, and
-the skew stays flat over the corners. When the pass gate drove the NAND input
-directly, the NAND's pfet answered the slow pass-gate edge much later than
-the sharp inverter edge, and the best sizing we found still left 18 ps of skew
-between ss and ff.
+Both halves hand a falling edge to the same kind of buffer (the pass gate
+passes the falling clock, the inverter falls on the rising clock), so the
+buffers see the same kind of edge, driven by an nfet in both halves.
 
 The split is trimmed for the clock that the host must deliver at the pin: 50%
 duty at VDD/2 and 60 ps edges from 20% to 80%, the middle of the 40 ps to
-80 ps that the pin allows. Nothing else sits between the host and the split,
-so the trim holds for any host that meets the pin contract.
+80 ps that the pin allows. The pass gate's nfet sets the delay of the falling
+path against the inverter (0.01 um on it moves the skew by about 1 ps at tt
+and 1.5 ps at ss), and the narrow inverter nfet (1.2 um against 4.8 um of
+pfet) sets how much the skew moves with the edge rate.
 
-Two things set the trim. The pass gate's nfet sets the delay of the falling
-path against the inverter, and 0.01 um on it moves the skew by about 1 ps at
-tt and 1.5 ps at ss. The inverter's threshold sets how much the skew moves
-with the edge rate, because the rising clock triggers the inverter at its
-threshold and the falling clock the pass-gate buffer at its own. A narrow
-inverter nfet (1.2 um against 4.8 um of pfet) puts the threshold where the
-skew moves by under 1 ps from 40 ps to 80 ps edges at tt. The pass gate's
-pfet sets ss against ff.
+Why the split drifts at the crossings
+-------------------------------------
 
-The first cut was trimmed against a kit sky130_fd_sc_hd__clkbuf_4 at the pin,
-whose output is high 7 to 12 ps longer than low. With the pin clock above that
-trim gave -22.8 ps at tt, so the split was trimmed again.
+The split holds the skew within 2 ps at tt, ss and ff, but not at ss and
+-40 C or at ff, 1.62 V and 85 C (table below). The cause is where each half
+sees the clock edge. The rising clock is seen at the threshold of the split
+inverter and the falling clock at the threshold of the buffer behind the pass
+gate. With the bench's linear 100 ps ramps (60 ps from 20% to 80%), a
+threshold at k times VDD in place of VDD/2 moves the detected high time by
+(1 - 2k) x 100 ps. Each of the two thresholds therefore moves the skew by
+about 2 ps for every 1% of VDD that it drifts, and one threshold seen by both
+edges would move it by 4 ps per 1%.
+
+A DC sweep of single inverters at the five corner cases (run with ngspice on
+the decks that signoff writes for the clkgen bench, the bench replaced by the
+inverters) shows how far a threshold drifts. For an inverter of 2 um nfet
+and 4 um pfet, L = 0.15 um, the threshold is:
+
+=============================  ============
+Case                           Threshold
+=============================  ============
+tt (1.8 V, 27 C)               0.474 VDD
+ss (1.62 V, 85 C)              0.491 VDD
+ff (1.98 V, -40 C)             0.458 VDD
+ss at -40 C                    0.447 VDD
+ff at 1.62 V and 85 C          0.507 VDD
+=============================  ============
+
+The threshold falls when cold and rises when hot, by 6% of VDD over the
+five cases, which is 24 ps of skew for one threshold. Among 220 inverters of
+the kit's 1.8 V devices (nfet_01v8 and its lvt flavour, pfet_01v8 and its hvt
+and lvt flavours, L from 0.15 um to 1 um, pfet from 1 um to 10 um against
+2 um of nfet), the flattest drifts by 1.2% of VDD, with its threshold near
+0.30 VDD. A split with one threshold for each edge sets its skew by the sum of
+the two, and over the five cases that sum moves by at least 1.8% of VDD for
+any pair of these inverters, and by at least 5.7% for the pairs whose sum is
+near VDD. A split that sees the clock through inverter thresholds therefore
+cannot hold 2 ps over the crossings with this pin clock, whether its two
+paths are matched or not. The trim at tt, ss and ff hides the drift at those
+three points only. A split that holds the rows needs to compare CLK against a
+reference at VDD/2 (failure note "Clock split thresholds drift with
+temperature and supply").
 
 NAND pair and non-overlap
 -------------------------
@@ -67,96 +95,194 @@ Two NAND2 gates are cross-coupled, each taking one clock half and the other
 gate's output. The clock input is at the bottom of each nfet stack, so the
 other phase's edge, which arrives last, switches the top device. The
 non-overlap is about one NAND fall delay plus the small difference between
-the rising and falling paths of the drivers, which is 40 ps at tt, 59 ps at
-ss and 25 ps at ff, measured at the block's pins. The cells' own drivers add
-more dead time after that.
+the rising and falling paths of the drivers. At the cells it is the dead time
+that the cell drivers are sized around, about 44 ps at tt (table below).
 
 Complements
 -----------
 
 Each NAND output is split once more: an inverter feeds the PHA driver and a
 pass gate feeds the PHAB driver, so that PHAB is the complement of PHA with
-the same number of stages behind it. The two paths carry opposite edges, so
-their match moves somewhat with the corner. The output split is sized so that
-PHAB always rises a few ps before PHA falls and falls a few ps after PHA rises:
-
-======  ==========================  ==========================
-Corner  PHAB rise minus PHA fall    PHAB fall minus PHA rise
-======  ==========================  ==========================
-tt      -6.2 ps                     +4.7 ps
-ss      -4.3 ps                     +9.1 ps
-ff      -6.4 ps                     +1.3 ps
-======  ==========================  ==========================
-
-PHB and PHBB are built and aligned the same way.
+the same number of stages behind it. The output split is sized so that PHAB
+rises a few ps before PHA falls and falls a few ps after PHA rises.
+compl_skew_ps in the table below is the worst of these four offsets. Like the
+input split, it grows at ss and -40 C.
 
 Drivers and phase lines
 -----------------------
 
-Each phase line carries about 500 fF: 31 NAND2 inputs of about 7 fF and 280 fF
-of met3. The last two stages of each driver taper by about 4, and every line
-has its own driver:
+The drawn array ("pa_array: the drawn bridge array", section Phase lines and
+enables) gives each line 0.82 pF to 0.89 pF in all, fed through 12.2 ohm at
+the corridor between cells 15 and 16, with 1.41 ohm of metal3 per 60 um cell
+pitch, 16 cells on one side and 15 on the other. The wiring itself is 745 fF (PHA), 732 fF (PHAB), 680 fF
+(PHB) and 674 fF (PHBB). The rest is the NAND phase inputs of the cells: PHA
+and PHB each feed the 31 pull-up chains of one leg (nfet 3 um, pfet 3 um),
+PHAB and PHBB the pull-down chains (nfet 4 um, pfet 2.5 um).
+
+The last two stages of each driver taper by about 4.6, and every line has its
+own driver:
 
 =============  ======================  ======================
 Stage          nfet                    pfet
 =============  ======================  ======================
-first          W = 8 um, nf = 2        W = 14.5 um, nf = 4
-last (line)    W = 30 um, nf = 6       W = 70 um, nf = 14
+first          W = 10 um, nf = 2       W = 18 um, nf = 4
+last (line)    W = 40 um, nf = 8       W = 92 um, nf = 18
 =============  ======================  ======================
 
-All devices have L = 0.15 um. The block feeds each line at its middle (cell
-16 of 31), and the array must be wired the same way. The 20 to 80% rise time
-at the far cell is then 56 ps at tt. Fed from one end, it would be 65 ps.
+All devices have L = 0.15 um. With the drivers of the first cut (8 um and
+14.5 um, 30 um and 70 um, sized for 500 fF a line) the 20% to 80% rise at
+the far cell was 130 ps at tt on the drawn line. The new drivers make it
+101 ps for 0.9 mW more. A pair of 45 um and 105 um gave 90 ps for 1.5 mW
+more and was not kept. The cells' phase inputs took the same power with the
+first-cut and the present drivers (36.2 mW and 36.3 mW in the bench), so a
+faster edge buys no power back in the cells.
+
+Testbench
+---------
+
+benches/clkgen.sp drives CLK at the pin from a pulse source with 60 ps edges
+(20% to 80%) behind 50 ohm, and feeds VDDD and VSS each through a quarter of
+the bondwire model. Each line is modelled as drawn: the 12.2 ohm feed, then a
+1.41 ohm segment per cell pitch with the cell's share of the extracted wiring
+and the cell's own NAND input (EN high), whose output drives the two
+pre-drivers of the chain. The cells have their own supply, so that
+clkgen_mw holds the block alone and taps_mw the cells' phase inputs.
+
+The bench prints the skew at the block's pins (duty_skew_ps, PHA high time
+minus PHB high time) and at cell 0, the farthest cell (duty_skew_far_ps), and
+the dead time between PHA and PHB at cell 0 and cell 15 (deadtime_far_ps,
+deadtime_near_ps), each the mean of both edges over three periods.
 
 Measured figures
 ----------------
 
-The figures below come from the schematic with the block's bench, which
-drives CLK at the pin from a pulse source with 60 ps edges (20% to 80%)
-behind 50 ohm and loads each line with 31 RC segments and NAND2 gates. Each
-corner was run as::
+The figures below come from the schematic with the clkgen bench, run as::
 
     signoff sim signoff/libwptdrive.toml clkgen --corner tt
 
-with ``--corner ss`` and ``--corner ff`` for the other two.
+with ``--corner ss`` and ``--corner ff``, and for the crossings
+``--corner ss --at temp=-40`` and ``--corner ff --at vdd=1.62 --at temp=85``.
 
-==================  ========  ========  ========
-Figure              tt        ss        ff
-==================  ========  ========  ========
-duty_skew_ps        -0.85     0.80      0.43
-nonoverlap_ab_ps    39.5      59.7      25.0
-nonoverlap_ba_ps    39.5      59.8      25.0
-compl_skew_ps       5.4       8.5       5.3
-delay_ps            406       553       296
-clkgen_mw           11.87     9.57      14.35
-edge_ps             76.2      94.8      66.7
-pin_edge_ps         60.2      60.2      60.2
-==================  ========  ========  ========
+==================  ========  ========  ========  ============  ==================
+Figure              tt        ss        ff        ss at -40 C   ff, 1.62 V, 85 C
+==================  ========  ========  ========  ============  ==================
+duty_skew_ps        -1.23     -0.19     0.08      19.58         -11.61
+duty_skew_far_ps    -1.34     -0.26     -0.07     19.51         -11.71
+nonoverlap_ab_ps    40.6      61.8      25.8      70.4          50.4
+nonoverlap_ba_ps    45.8      68.5      29.4      78.2          55.9
+deadtime_far_ps     43.9      65.6      29.0      74.7          53.4
+deadtime_near_ps    43.8      65.6      28.8      74.8          53.4
+compl_skew_ps       4.7       6.5       5.5       27.5          6.5
+delay_ps            427       582       310       598           454
+clkgen_mw           17.39     14.02     20.96     13.64         14.33
+taps_mw             36.3      29.6      43.4      29.0          29.6
+edge_ps             100.8     125.4     85.0      138.8         103.7
+pin_edge_ps         60.2      60.2      60.2      60.0          60.3
+==================  ========  ========  ========  ============  ==================
 
 The same bench at 40 ps and 80 ps edges (``--at tedge=67p,133p``) gives a
-skew of -0.82 ps and -0.04 ps at tt, 2.49 ps and 0.42 ps at ss, and -0.97 ps
-and 3.48 ps at ff, so the skew stays within 3.5 ps over the edges that the pin
-allows.
+skew of -1.27 ps and -0.21 ps at tt, 1.68 ps and -0.57 ps at ss, and -1.31 ps
+and 3.11 ps at ff, so the skew stays within 3.2 ps over the edges that the pin
+allows at those three corners. At ss and -40 C it is 19.4 ps and 20.8 ps.
 
-The slower pin edge costs power and edge rate further down. With the kit
-clock buffer in front, which gave CLK sharp edges, the block took 9.75 mW at
-tt and the far line edge was 56.5 ps. The split and its first buffers now
-carry crowbar current through each 100 ps ramp.
+The own rows hold duty_skew_abs_ps within 2 ps: clkgen_duty_skew at tt, ss
+and ff is met, and clkgen_skew_cold and clkgen_skew_hot_low are not.
 
-Mismatch was run once at tt outside CI, with the bench's deck as signoff
-writes it and the kit's mismatch switch on for seeds 1 to 16. duty_skew_ps
-then ranges from -8.2 to +13.6 ps (sigma 6.4 ps). The first cut's split, with
-an ideal clock, spread by a sigma of 2.3 ps. The narrow pass gate and inverter
-nfet that balance the split for the pin clock give slow edges at the split
-outputs, so the thresholds of the small buffers behind them turn their
-mismatch into skew. A skew of 6 ps is 0.3% of duty at the bridge, and the
-second-harmonic row needs the split to spread less (doc/failures).
+Mismatch
+--------
+
+Mismatch was run once at tt outside CI: the bench's deck as signoff writes it
+for tt, with the kit's mismatch switch on for seeds 1 to 16, run with ngspice.
+duty_skew_ps then ranges from -8.5 ps to +13.6 ps (mean 0.4 ps, sigma
+6.4 ps), and the dead time at the far cell from 42.3 ps to 45.7 ps. The split
+is the same as before the line drivers changed, and so is its spread. Its
+narrow pass gate and inverter nfet give slow edges at the split outputs, so
+the thresholds of the small buffers behind them turn their mismatch into
+skew. A sigma of 6.4 ps is about 0.6% of the period in the difference of the
+two high times.
+
+In the whole circuit
+--------------------
+
+The harmonic bench runs the whole circuit for six periods and takes the second
+harmonic over the last four. To see what sets it, copies of its deck as
+signoff writes it for tt (mismatch off) were run with ngspice, with the phase
+lines at the block's pins, the switch gates of cells 0, 15 and 30 and the die
+rails saved. They ran for the bench's six periods or for twenty, as listed,
+and one twenty-period run had pa_clkgen alone fed from an ideal 1.8 V source
+against the board ground. The high times are at VDD/2, averaged over three of
+the last four periods, and the second harmonic is taken as the bench's post
+script takes it, from the mean differential switch-node voltage over the
+last four periods:
+
+==========================  ========  ===========  =============  =============  =========
+Run                         CLK duty  Periods      PHA - PHB at   Leg A - leg B  Second
+                                      measured     the pins       at the switch  harmonic
+                                                                  nodes
+==========================  ========  ===========  =============  =============  =========
+six periods                 49.5%     3 to 6       -34.1 ps       -59.8 ps       -26.0 dBc
+six periods                 50.5%     3 to 6       -14.1 ps       -17.7 ps       -34.0 dBc
+twenty periods              49.5%     17 to 20     -17.1 ps       -43.3 ps       -22.6 dBc
+twenty periods              50%       17 to 20     -6.3 ps        -23.0 ps       -28.5 dBc
+twenty periods, pa_clkgen   50%       17 to 20     -1.0 ps        -12.6 ps       -34.6 dBc
+on an ideal supply
+==========================  ========  ===========  =============  =============  =========
+
+Three things follow. First, six periods are not a steady state. In the six
+periods the die rails still ring (VSS from -78 mV to +148 mV against the
+board, VDDD minus VSS from 1.50 V to 1.95 V at 49.5%), and PHA's high time
+moves from 373 ps to 509 ps from one period to the next. It settles within
+about 2 ps from the thirteenth period on. The settled second harmonic at
+49.5% is -22.6 dBc, 3.4 dB worse than the six-period figure of the same
+circuit.
+
+Second, once settled, the legs' high times at the switch nodes differ by
+about 1.9 times the skew at the block's pins, plus about 11 ps of the
+bridge's own (leg A shorter). The second harmonic follows that difference as
+pi/2 times its share of the period (-23.4 dBc for 43.3 ps, against -22.6 dBc
+measured). With pa_clkgen on an ideal supply the on-times of the two legs'
+switch gates differ by only 1.0 ps (pfets) and 2.3 ps (nfets), yet the switch
+nodes still differ by 12.6 ps, so that part arises in the switch-node transitions themselves and
+not in the clock generator or the cell drivers. At 49.5% the pin clock's own
+-10 ps alone takes the switch nodes to about -30 ps, which is -26.6 dBc
+before any mismatch.
+
+Third, pa_clkgen gives -6.3 ps at 50% in the whole circuit, against -1.2 ps
+in its own bench and -1.0 ps on an ideal supply, so the die supply moves its
+thresholds and delays by about 5 ps (failure note "Second harmonic from the
+phase skew, the bridge and the die supply").
+
+With the present pa_clkgen the harmonic bench itself (``signoff sim
+signoff/libwptdrive.toml harmonic --corner tt --samples 16 -j 2``) gives
+-23.3 dBc in its worst sample (seed 5) and -28.5 dBc in its best, with 10 of
+the 16 over -26 dBc. The 49.5% run is the worse one in 15 samples.
 
 Power
 -----
 
-The block takes 11.9 mW at tt, including the charging of the four lines. The
-lines alone take about 6.4 mW (4 x 0.5 pF x 1.8 V squared x 0.99 GHz), so the
-6 mW target for the block cannot be met with this line load. The rest is the
-taper, the short-circuit current of the drivers, and that of the split through
-the 100 ps ramps of the pin clock.
+The block takes 17.4 mW at tt. Charging the four drawn lines, the cells' NAND
+inputs included, takes about 11 mW of that (3.42 pF in all at 1.8 V and
+0.99 GHz). The rest is the taper, the short-circuit current of the drivers,
+and that of the split through the 100 ps ramps of the pin clock.
+
+=================================  ========  ========  ========  ============  ==================
+clkgen_mw                          tt        ss        ff        ss at -40 C   ff, 1.62 V, 85 C
+=================================  ========  ========  ========  ============  ==================
+first-cut drivers, 500 fF lines    11.87     9.57      14.35     9.21          9.84
+first-cut drivers, drawn lines     16.50     13.19     19.94     12.81         13.55
+present drivers, drawn lines       17.39     14.02     20.96     13.64         14.33
+=================================  ========  ========  ========  ============  ==================
+
+The first row is the bench of commit f7c9325 with its old line model. The
+other two are the present bench. The drawn lines cost about 4.6 mW at tt and
+the larger drivers 0.9 mW more. taps_mw is the power of the cells' NAND inputs
+and pre-drivers in the bench, with the final-stage gates of the chains as
+capacitors. It belongs to the cells and does not move with the line edge.
+
+What was not run
+----------------
+
+The matched-inverter split was not built, because the threshold drift alone
+exceeds the 2 ps that the rows allow. The comparator split was run at tt
+only. Mismatch was not run at ss or ff, and the harmonic investigation ran
+at tt with mismatch off only.
