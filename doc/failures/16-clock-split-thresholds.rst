@@ -2,8 +2,8 @@ Clock split thresholds drift with temperature and supply
 =========================================================
 
 Seen: with the phase lines modelled as drawn, the clkgen bench gives
-SKEW_COLD ps of difference between the PHA and PHB high times at ss and
--40 C and SKEW_HOT ps at ff, 1.62 V and 85 C, against at most 2 ps
+19.6 ps of difference between the PHA and PHB high times at ss and
+-40 C and -11.6 ps at ff, 1.62 V and 85 C, against at most 2 ps
 (clkgen_skew_cold and clkgen_skew_hot_low). At tt, ss and ff the skew stays
 within 2 ps.
 
