@@ -372,6 +372,12 @@ Phase-line corridor feed                 12.2 Ω      20.3 Ω       +67 %
 Phase line per cell pitch                1.41 Ω      1.41 Ω       0 %
 =======================================  ==========  ===========  ==========
 
+After this run the corridor feeds got cut arrays the width of the feed where
+they land on their lines (feed_tap in layout/pa_array.tcl). A second run of
+``make rextract`` on that layout gave 14.0 Ω (PHA), 14.2 Ω (PHBB), 14.1 Ω
+(PHB) and 14.7 Ω (PHAB) for the feeds, within 20 % of the 12.2 Ω that
+pa_core keeps, and the buses, straps and switch paths as in the table.
+
 The switch figures are for cell 16 (leg A pull-up, leg B pull-down). Cells
 15 to 17 give 1.33 Ω to 1.50 Ω for the VDD and VSS sides, and within 1 % of
 the figures above for the switch-node sides. The estimates of these four

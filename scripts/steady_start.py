@@ -14,9 +14,9 @@ from wptdrive.network import Network, start_state  # noqa: E402
 # and the edge comes later by about EDGE_PER_CODE for each disabled cell (801 ps at
 # code 10 against 752 ps at code 31, tt, with the kit clock buffer then in front).
 CORNERS = {
-    "tt": {"rs": 1.2, "first_edge": 884e-12},
-    "ss": {"rs": 1.65, "first_edge": 1049e-12},
-    "ff": {"rs": 1.0, "first_edge": 711e-12},
+    "tt": {"rs": 1.2, "first_edge": 999e-12},
+    "ss": {"rs": 1.65, "first_edge": 1218e-12},
+    "ff": {"rs": 1.0, "first_edge": 808e-12},
 }
 EDGE_PER_CODE = 2.33e-12
 SPAN = 60e-12

@@ -1,0 +1,23 @@
+NMOS gates short of the rail at ss on the extracted array
+=========================================================
+
+Seen: with the chains scaled to about 0.7 (doc/sizing.rst), the power bench
+on the extracted array at ss gave 13.1 dBm and 14.3% efficiency, and its
+switch-edge measures found fewer than 15 rising edges. The same design on the
+schematic had given 18.77 dBm at ss. In a copy of that run the NMOS gates of
+cell 0 peaked at 0.93 V to 1.35 V (gna) and 0.10 V (gnb) in the seventh and
+eighth periods, against a VDDD of 1.62 V, so the NMOS of leg B never turned on.
+
+Cause: the pull-down chain turns its NMOS on through the NAND's phase pfet
+(1.25 um), the turn-on pre-driver's nfet (1 um) and the turn-on half. The
+extraction puts 19 fF of wire on the NAND output and 12 fF on the pre-driver
+output, which the schematic of that design did not carry. At ss the NMOS gate
+was still rising when the next phase edge pulled it down again.
+
+Fix: the pull-down chains get back their first sizes on that path, a 2.5 um
+phase pfet in the NAND and a 1.5 um nfet in the turn-on pre-driver, in the
+schematic and the drawn chain table. The ss power run on the extracted array
+then gave 18.86 dBm and 34.4% (``signoff sim signoff/libwptdrive.toml power
+--corner ss`` before the steady start was renewed). The schematic now also
+carries the driver wiring as estimated wire loads, so a schematic run would
+have shown this.
