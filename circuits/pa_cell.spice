@@ -19,7 +19,7 @@ XPA_ON gpa pa_on VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.1
 * leg A pull-down chain, switch gate high while PHBB is low or the cell is disabled
 XNA_NAND_N1 na_nand PHBB na_stack VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the falling output starts the turn-off
 XNA_NAND_N2 na_stack EN VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ strong, so a rising EN turns the NMOS off before the PMOS turns on
-XNA_NAND_P1 na_nand PHBB VDDD VDDD sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ sets how soon the switch turns on after a phase edge
+XNA_NAND_P1 na_nand PHBB VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets how soon the switch turns on after a phase edge; as the pull-up NAND's, so PHBB and PHB (and PHAB and PHA) carry the same gates
 XNA_NAND_P2 na_nand EN VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, so a falling EN turns the switch on late; the NAND gives no dead time there
 XNA_OFF_DRV_P na_off na_nand VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, so the NMOS stays on until shortly before the PMOS turns on; 3.5 um removes the enable-edge overlap but costs 2.3 dB at ss
 XNA_OFF_DRV_N na_off na_nand VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ releases the turn-off nfet before the turn-on pfet conducts
@@ -43,7 +43,7 @@ XPB_ON gpb pb_on VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.1
 * leg B pull-down chain
 XNB_NAND_N1 nb_nand PHAB nb_stack VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XNA_NAND_N1
 XNB_NAND_N2 nb_stack EN VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ as XNA_NAND_N2
-XNB_NAND_P1 nb_nand PHAB VDDD VDDD sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ as XNA_NAND_P1
+XNB_NAND_P1 nb_nand PHAB VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XNA_NAND_P1
 XNB_NAND_P2 nb_nand EN VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XNA_NAND_P2
 XNB_OFF_DRV_P nb_off nb_nand VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XNA_OFF_DRV_P
 XNB_OFF_DRV_N nb_off nb_nand VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XNA_OFF_DRV_N

@@ -2,7 +2,11 @@ Benches
 =======
 
 Every transistor bench includes ``benches/harness.inc``, which puts the
-macro between the models of its surroundings:
+macro between the models of its surroundings. The benches simulate pa_array
+from the extraction of the drawn array (doc/layout.rst, section Extracted
+view for the benches), except the harmonic bench, which judges its mismatch
+samples on the schematic array through benches/harmonic.py. The surroundings
+are:
 
 * the board supply at the corner's vdd with 100 nF, feeding VDD, VDDD and VSS
   through four bondwires each (0.3 nH and 0.03 ohm a wire), and 10 pF from the
@@ -104,11 +108,14 @@ power      16           coil_dbm, efficiency_pct, supply_mw, settle_db,
 off        5            coil_dbm at code 0
 steps      6 + 14       step_db from code-1 to code, settle_db; one start
                         at code-1, cell code-1 enabled after period 6
-harmonic   2 x 6        h2_dbc, the worse of 49.5% and 50.5% CLK duty
+harmonic   2 x 6        h2_dbc, the worse of 49.5% and 50.5% CLK duty,
+                        schematic array (command, benches/harmonic.py)
 trim       3 x 16       trimmed_dbm (command, wptdrive/trim.py)
 clkgen     8            duty_skew_ps and the block's timing
 pad        40           one pad's mean drift, kit against bench diodes
-gate_gap   6            gap_min_ps, phase and enable edges
+gate_gap   6.4          gap_min_ps, phase and enable edges; CLK at the
+                        pin, EN30 from a buf_8, each enable window
+                        900 ps from the buffer's input edge
 =========  ===========  =============================================
 
 Pads

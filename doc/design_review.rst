@@ -155,10 +155,13 @@ review of the plan's revisions after it. Figures are from the schematic.
        of one tt run). With the first cut's wire estimates this gave 42.9%
        at tt. With the estimates taken from the drawn array (switch node
        171 fF, gates 50 fF and 35 fF, phase lines 0.7 pF) it gives 38.0%
-       at tt, 36.4% at ss and 38.4% at ff (.ci/run of commit 71bc6a0), so
-       the row is not met.
-     - Row efficiency (power bench), in signoff/pending. The loss budget
-       in doc/sizing.rst. Not yet run on the extracted array.
+       at tt, 36.4% at ss and 38.4% at ff (.ci/run of commit 71bc6a0).
+       Chains scaled to about 0.7 gave 40.0% at tt on the schematic, and
+       on the extracted array, which adds the drivers' own wiring, 38.2%
+       at tt, 38.4% at ss and 35.6% at ff (doc/sizing.rst, section On the
+       extracted array), so the row is not met.
+     - Row efficiency (power bench on the extracted array), in
+       signoff/pending. The loss budget in doc/sizing.rst.
    * - 2
      - tt, 16 periods: every ESD diode's mean current is within 0.1 mA of
        zero while its peaks reach 13 mA, and the pad mean walks up 15 mV to
@@ -182,8 +185,9 @@ review of the plan's revisions after it. Figures are from the schematic.
        input. The buffer alone spreads by sigma 12.6 ps (benches/clkbuf.sp,
        outside CI).
      - clkgen bench and row clkgen_duty_skew; row second_harmonic, still
-       missed (-22.6 dBc worst of 16, .ci/run of commit 71bc6a0), in
-       signoff/pending.
+       missed (figures in the README), in signoff/pending. The harmonic
+       bench runs on the schematic array, the other benches on the
+       extracted one.
    * - 4
      - The code-26 steps run stops at 4.82 ns; a 40-period tt power run
        slows to sub-picosecond steps after 34 ns.

@@ -304,14 +304,14 @@ Not done
 - The OUTN bus runs along the far edge of the array, not beside OUTP along
   the pad side, because the cell is mirrored about the phase band. Its pads
   must reach it round the array ends or through the top level.
-- pa_clkgen was sized for 500 fF a phase line, against the 0.82 pF to
-  0.89 pF drawn here.
-- The drawn gate and switch-node loads are well above the estimates the
-  driver sizing used (table above). With them in the schematic the
-  efficiency at tt falls from 42.9% to 38.0% (power bench at tt on the
-  schematic, the second figure from the .ci/run of commit 71bc6a0).
+- The enable lines carry 0.08 pF to 0.24 pF each, so the pins need the
+  drive of a sky130_fd_sc_hd__buf_8 (README, section EN pins).
+- The extraction is capacitance only. The buses, straps and phase feeds keep
+  their lumped resistance in pa_core, and the switch spines inside the cells
+  (0.21 Ω for the array, from the resistance extraction) are in neither view.
 - Antenna rules and density are not checked. ``make check`` runs
-  ``make layout`` before ``signoff run signoff/pa_array.toml``.
+  ``make extract``, which draws the array first, before ``signoff run
+  signoff/pa_array.toml``.
 
 Resistance extraction
 ---------------------

@@ -95,10 +95,10 @@ two halves never conduct together. Widths in um, with fingers in parentheses:
 Stage                            Pull-up chain         Pull-down chain
                                  (PMOS gate)           (NMOS gate)
 ===============================  ====================  ====================
-NAND, phase input                nfet 2, pfet 2        nfet 2, pfet 1.25
+NAND, phase input                nfet 2, pfet 2        nfet 2, pfet 2
 NAND, EN input                   nfet 4.25, pfet 4     nfet 7 (2), pfet 1
 Pre-driver of the turn-off half  nfet 2.8, pfet 4.25   nfet 1, pfet 1
-Pre-driver of the turn-on half   nfet 1, pfet 1.5      nfet 1, pfet 2.5
+Pre-driver of the turn-on half   nfet 1, pfet 1.5      nfet 1.25, pfet 2.5
 Turn-off half                    pfet 24 (6)           nfet 4 (2)
 Turn-on half                     nfet 10 (4)           pfet 9.6 (3)
 Switch                           pfet 160 (32)         nfet 64 (16)
@@ -339,3 +339,49 @@ layout``). Every row keeps its finger count except the pull-down NAND row,
 which gains the second finger of its EN nfet, and no row is taller than
 before. ``signoff run signoff/pa_array.toml --only lvs`` and ``--only drc``
 pass on the drawn array of this commit (105 s and 169 s).
+
+On the extracted array
+----------------------
+
+The benches now simulate the drawn array from its extraction (doc/layout.rst),
+which adds the wiring of the drivers' own nets: 19 fF to 22 fF on each NAND
+output, 12 fF to 18 fF on each pre-driver output and 6 fF on each NAND stack
+node. On it the design above gave 13.1 dBm at ss, because the NMOS gates
+never reached the rail (doc/failures, NMOS gates short of the rail at ss).
+The pull-down chains' turn-on path is therefore stronger than in the table's
+first version: a 2 um phase pfet in the NAND (was 1.25 um), the same as the
+pull-up NAND's so that each phase line and its complement carry the same
+gates (phase_pair_a of the drawn array missed its 2% at 1.75 um), and a
+1.25 um nfet in the turn-on pre-driver (was 1 um). Back at 2.5 um and 1.5 um, the
+first split design's sizes, the ss run gave 18.86 dBm, but the NMOS turned
+on early enough at tt and ff to overlap the PMOS, and the bridge took
+167 mW at tt and 244 mW at ff. The schematic now carries the drivers'
+wiring as estimated wire loads, and the table above has the built sizes.
+
+Power bench at full code on the extracted array, with the steady start
+renewed for its first edges (``signoff sim signoff/libwptdrive.toml power
+--corner C``, runs before the .ci/run of this commit, which the README
+reports):
+
+=====================  =========  =========  =========
+Figure                 tt         ss         ff
+=====================  =========  =========  =========
+coil_dbm               20.17      18.90      21.16
+efficiency_pct         38.15      38.36      35.58
+supply_mw              272.6      202.4      366.9
+driver_mw              128.6      99.8       165.6
+bridge_mw              144.0      102.5      201.4
+supply_excursion_mv    338        308        267
+settle_db              0.0126     0.0124     0.0228
+=====================  =========  =========  =========
+
+The drivers take 13 mW more at tt than on the schematic without the driver
+wiring, and efficiency falls by 1.8 points at tt and 4.5 points at ff. At
+enable edges the late NMOS turn-off now lets the PMOS of a leg cross its
+threshold 25 ps (tt) and 51 ps (ff) before the NMOS lets go (gate_gap bench,
+extracted). A 3.5 um pfet in the pull-down chains' turn-off pre-driver
+removes that overlap (22.9 ps at tt, 6.5 ps at ff at the phase edges) but
+gave 19.78 dBm at tt and 16.58 dBm at ss, so it was not kept, and
+gate_overlap stands in signoff/pending. An enable edge needs dead time of
+its own, for example a later EN at the pull-up NANDs, rather than a slower
+turn-off at every phase edge.

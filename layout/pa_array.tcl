@@ -352,7 +352,7 @@ proc chain_rows {x0 phase kind prefix output y_edge dir x_phase x_en x_out x_vss
         set rowa [list \
             [list n 2 1 $phase $stack $nand VSS] \
             [list n 3.5 2 EN VSS $stack VSS] \
-            [list p 1.75 1 $phase VDDD $nand VDDD] \
+            [list p 2 1 $phase VDDD $nand VDDD] \
             [list p 1 1 EN VDDD $nand VDDD]]
         set rowb [list \
             [list p 1 1 $nand VDDD $off VDDD] \
