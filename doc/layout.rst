@@ -143,24 +143,23 @@ VSS         metal3                 supply zone A sheet, cell 15
 Checks
 ------
 
-All figures below come from the extracted layout of this commit, in one run
-of ``signoff run signoff/pa_array.toml`` (DRC in the kit's KLayout deck and
-in Magic's full rules, LVS by Magic and netgen, capacitance extraction, the
-own rows at tt, ss and ff, and the planted fault). The run ended SIGNOFF
-PASS after 6 minutes 5 s of wall time, its checks running side by side.
+All figures below come from the extracted layout, in the run of ``signoff
+run signoff/pa_array.toml`` within the .ci/run of commit 42bb42b (DRC in the
+kit's KLayout deck and in Magic's full rules, LVS by Magic and netgen,
+capacitance extraction, the own rows at tt, ss and ff, and the planted
+fault). It ended SIGNOFF PASS.
 
 ==========================  ==============================================
 Check                       Result
 ==========================  ==============================================
-DRC, KLayout deck          0 errors
-DRC, Magic full rules       0 errors (both decks 240 s for the whole array)
-LVS                         match, 143 s, 1364 transistors and 124 MIMs
+DRC, both decks             0 errors, 167 s
+LVS                         match, 108 s, 1364 transistors and 124 MIMs
                             after merging (4898 transistor fingers and
                             496 MIM pieces as drawn)
-Extraction                  142 s (``signoff extract`` alone: 2 min 6 s)
-Own rows (phase-load        3 corners in 239 s
+Extraction (pex)            107 s
+Own rows (phase-load        3 corners in 167 s
 bench)
-Planted fault               caught by LVS, 123 s
+Planted fault               caught by LVS, 92 s
 ==========================  ==============================================
 
 The phase-load bench (benches/array_phase_load.sp) disables every cell,
@@ -170,9 +169,9 @@ takes, wiring and NAND inputs together:
 =======  ========  ========  ========  ========  ================  ================
 Corner   PHA       PHAB      PHB       PHBB      PHA against PHAB  PHB against PHBB
 =======  ========  ========  ========  ========  ================  ================
-tt       0.887 pF  0.879 pF  0.825 pF  0.825 pF  0.86 %            0.01 %
-ss       0.888 pF  0.882 pF  0.825 pF  0.827 pF  0.72 %            0.17 %
-ff       0.883 pF  0.875 pF  0.821 pF  0.820 pF  0.98 %            0.11 %
+tt       0.820 pF  0.813 pF  0.757 pF  0.761 pF  0.87 %            0.46 %
+ss       0.821 pF  0.814 pF  0.758 pF  0.762 pF  0.82 %            0.52 %
+ff       0.817 pF  0.810 pF  0.755 pF  0.759 pF  0.87 %            0.45 %
 =======  ========  ========  ========  ========  ================  ================
 
 The own rows phase_pair_a and phase_pair_b hold each pair within 2 % of its

@@ -358,30 +358,51 @@ on early enough at tt and ff to overlap the PMOS, and the bridge took
 167 mW at tt and 244 mW at ff. The schematic now carries the drivers'
 wiring as estimated wire loads, and the table above has the built sizes.
 
-Power bench at full code on the extracted array, with the steady start
-renewed for its first edges (``signoff sim signoff/libwptdrive.toml power
---corner C``, runs before the .ci/run of this commit, which the README
-reports):
+Power bench at full code on the extracted array, from the .ci/run of commit
+42bb42b on a clean clone:
 
 =====================  =========  =========  =========
 Figure                 tt         ss         ff
 =====================  =========  =========  =========
-coil_dbm               20.17      18.90      21.16
-efficiency_pct         38.15      38.36      35.58
-supply_mw              272.6      202.4      366.9
-driver_mw              128.6      99.8       165.6
-bridge_mw              144.0      102.5      201.4
-supply_excursion_mv    338        308        267
-settle_db              0.0126     0.0124     0.0228
+coil_dbm               20.19      18.99      21.17
+efficiency_pct         37.74      38.10      35.11
+supply_mw              276.7      207.8      373.0
+driver_mw              129.4      100.7      165.9
+bridge_mw              147.3      107.1      207.1
+supply_excursion_mv    337        306        266
+settle_db              0.0183     0.0118     0.0312
 =====================  =========  =========  =========
 
-The drivers take 13 mW more at tt than on the schematic without the driver
-wiring, and efficiency falls by 1.8 points at tt and 4.5 points at ff. At
-enable edges the late NMOS turn-off now lets the PMOS of a leg cross its
-threshold 25 ps (tt) and 51 ps (ff) before the NMOS lets go (gate_gap bench,
-extracted). A 3.5 um pfet in the pull-down chains' turn-off pre-driver
-removes that overlap (22.9 ps at tt, 6.5 ps at ff at the phase edges) but
-gave 19.78 dBm at tt and 16.58 dBm at ss, so it was not kept, and
-gate_overlap stands in signoff/pending. An enable edge needs dead time of
-its own, for example a later EN at the pull-up NANDs, rather than a slower
-turn-off at every phase edge.
+The drivers take 14 mW more at tt than on the schematic without the driver
+wiring, and efficiency falls by 2.2 points at tt and 5 points at ff. The
+extra delay of the driver wiring also closes the dead time that the late
+NMOS turn-off left: the gate_gap bench of the same run finds the incoming
+switch of a leg crossing its threshold before the outgoing one by up to
+39 ps at tt and 50 ps at ff at phase edges, and by up to 52 ps at enable
+edges, and at ss it finds no enable-on edge in its PHB window. That
+overlap is most of the bridge's 207 mW at ff.
+
+Two stronger turn-off pre-driver pfets in the pull-down chains were run on
+the extracted array (power and gate_gap benches, ``signoff sim`` at each
+corner):
+
+=======  ======================  ======================  ======================
+pfet     tt                      ss                      ff
+=======  ======================  ======================  ======================
+1 um     20.19 dBm, 37.7 %,      18.99 dBm, 38.1 %,      21.17 dBm, 35.1 %,
+(built)  gap -47 ps              gap -4 ps, enable       gap -52 ps
+                                 window empty
+2 um     20.08 dBm, 38.0 %,      18.46 dBm, 35.3 %,      21.15 dBm, 36.7 %,
+         gap -11 ps              enable window empty     gap -23 ps
+3.5 um   19.78 dBm, 36.2 %,      16.58 dBm, 24.4 %,      21.03 dBm, 36.5 %,
+         gap +23 ps              enable window empty     gap +6.5 ps
+=======  ======================  ======================  ======================
+
+The gap is the least of the phase and enable edges, and the 2 um and 3.5 um
+rows were run with the steady start of the built design. A faster NMOS
+turn-off removes the overlap at tt and ff but lengthens the dead time at
+ss, where the switch nodes then stall and the coil power drops below the
+18 dBm of coil_power. So the 1 um pfet was kept, and gate_overlap stands
+in signoff/pending. An enable edge needs dead time of its own, for example
+a later EN at the pull-up NANDs, and the phase edges a turn-off that tracks
+the corner, rather than one fixed strength for every corner.

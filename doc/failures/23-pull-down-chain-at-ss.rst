@@ -14,10 +14,12 @@ extraction puts 19 fF of wire on the NAND output and 12 fF on the pre-driver
 output, which the schematic of that design did not carry. At ss the NMOS gate
 was still rising when the next phase edge pulled it down again.
 
-Fix: the pull-down chains get back their first sizes on that path, a 2.5 um
-phase pfet in the NAND and a 1.5 um nfet in the turn-on pre-driver, in the
-schematic and the drawn chain table. The ss power run on the extracted array
-then gave 18.86 dBm and 34.4% (``signoff sim signoff/libwptdrive.toml power
---corner ss`` before the steady start was renewed). The schematic now also
+Fix: the pull-down chains get a stronger turn-on path, in the schematic and
+the drawn chain table. Their first sizes (a 2.5 um phase pfet in the NAND
+and a 1.5 um nfet in the turn-on pre-driver) gave 18.86 dBm at ss but let
+the NMOS overlap the PMOS at tt and ff (167 mW and 244 mW in the bridge).
+The built chains have a 2 um phase pfet, as the pull-up NAND's, so that the
+phase lines stay matched, and a 1.25 um nfet. The .ci/run of commit 42bb42b
+gave 18.99 dBm and 38.1% at ss on the extracted array. The schematic now also
 carries the driver wiring as estimated wire loads, so a schematic run would
 have shown this.

@@ -63,64 +63,67 @@ sky130_fd_sc_hd__buf_8, which is what the benches drive the pins with.
 
 ## Results
 
-Every figure below comes from the schematic, from the run of `.ci/run` on a
-clean clone of commit f7c9325, whose circuits, benches and configurations
-this commit keeps. An earlier run on commit 71bc6a0, with the same circuits,
-gave the same figures. The array is drawn and passes DRC and LVS
-(doc/layout.rst), but no bench simulates its extracted netlist yet. The
-schematic carries the drawn array's wiring as estimates instead: the
-extracted switch-node and gate loads in pa_cell, and the phase lines, buses
-and straps lumped in pa_core. Corners: tt (1.8 V, 27 °C), ss (1.62 V, 85 °C,
-high R and C), ff (1.98 V, -40 °C, low R and C).
+Every figure below comes from the run of `.ci/run` on a clean clone of
+commit 42bb42b, whose circuits, benches and configurations this commit keeps.
+The benches simulate pa_array from the extraction of the drawn array
+(doc/layout.rst, section Extracted view for the benches), with pa_clkgen and
+pa_bias as schematics and the wiring resistance lumped in pa_core. The
+harmonic bench alone runs the schematic array, because it judges mismatch
+samples. signoff's table calls every run "on the schematic", since two of the
+blocks are schematics. Corners: tt (1.8 V, 27 °C), ss (1.62 V, 85 °C, high R
+and C), ff (1.98 V, -40 °C, low R and C).
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| coil_power, function_typical (power bench) | ≥ 18 dBm, ≥ 20 dBm at tt | 20.09 dBm | 18.62 dBm | 21.17 dBm | met |
-| efficiency (power bench) | ≥ 40 % | 38.0 % | 36.4 % | 38.4 % | pending |
-| efficiency_typical (stretch) | ≥ 50 % | 38.0 % | | | missed, gates nothing |
-| supply_power (power bench) | ≤ 300 mW at tt | 268 mW | 200 mW | 341 mW | met |
-| function_off (off bench, code 0) | ≤ -30 dBm | -141.7 dBm | -132.4 dBm | -92.0 dBm | met |
-| trimmed_power (trim command) | 15.5 to 16.5 dBm | 15.93 dBm (code 19) | 16.18 dBm (code 23) | 16.03 dBm (code 17) | met |
-| code_steps (steps bench, codes 9 to 31) | ≥ 0.05 dB | 0.266 dB (code 31) to 1.141 dB (code 9) | | | met |
-| second_harmonic (harmonic bench, 16 samples) | ≤ -26 dBc | -22.57 dBc worst, -28.51 dBc best, 12 of 16 over | | | pending |
-| logic_bench, logic_reset (Icarus) | 0 | 0, 0 | | | met |
-| model_code_steps, model_agreement | | | | | pending: model not built |
-| flow_violations, slack_slow, slack_fast | | | | | pending: flow not built |
-| clkgen_duty_skew (own row, clkgen bench) | ≤ 2 ps | 0.85 ps | 0.80 ps | 0.43 ps | met |
-| gate_overlap (own row, gate_gap bench) | ≥ 0 ps | 24.7 ps | 31.3 ps | 11.1 ps | met |
-| clkgen_skew_cold, clkgen_skew_hot_low (own rows, clkgen bench at the crossings) | ≤ 2 ps | | 21.3 ps (-40 °C) | 11.8 ps (1.62 V, 85 °C) | pending |
-| power_settled (own row) | ≤ 0.01 dB | 0.0006 dB | 0.0149 dB | 0.0003 dB | pending at ss |
-| steps_settled (own row, codes 9 to 31) | ≤ 0.01 dB | 0.0062 dB to 0.0363 dB, 22 codes over | | | pending |
-| trim_settled (own row) | ≤ 0.01 dB | 0.0048 dB | 0.0149 dB | 0.0149 dB | pending at ss and ff |
-| pad_margin (own row, power bench) | ≥ 0 V | 0.399 V | 0.434 V | 0.373 V | met |
-| pad_margin_hot (own row, ff at 85 °C) | ≥ 0 V | | | 0.235 V | met |
-| array_area and phase-line load (pa_array, drawn) | | 0.491 mm² | | | met, SIGNOFF PASS |
+| Row | View | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|---|
+| coil_power, function_typical (power bench) | extracted | ≥ 18 dBm, ≥ 20 dBm at tt | 20.19 dBm | 18.99 dBm | 21.17 dBm | met |
+| efficiency (power bench) | extracted | ≥ 40 % | 37.7 % | 38.1 % | 35.1 % | pending |
+| efficiency_typical (stretch) | extracted | ≥ 50 % | 37.7 % | | | missed, gates nothing |
+| supply_power (power bench) | extracted | ≤ 300 mW at tt | 277 mW | 208 mW | 373 mW | met |
+| function_off (off bench, code 0) | extracted | ≤ -30 dBm | -103.5 dBm | -106.0 dBm | -90.5 dBm | met |
+| trimmed_power (trim command) | extracted | 15.5 to 16.5 dBm | 15.88 dBm (code 19) | 15.87 dBm (code 22) | 16.00 dBm (code 17) | met |
+| code_steps (steps bench, codes 9 to 31) | extracted | ≥ 0.05 dB | 0.238 dB (code 31) to 1.136 dB (code 9) | | | met |
+| second_harmonic (harmonic bench, 16 samples) | schematic | ≤ -26 dBc | -20.70 dBc worst, -23.82 dBc best, 16 of 16 over | | | pending |
+| logic_bench, logic_reset (Icarus) | RTL | 0 | 0, 0 | | | met |
+| model_code_steps, model_agreement | | | | | | pending: model not built |
+| flow_violations, slack_slow, slack_fast | | | | | | pending: flow not built |
+| clkgen_duty_skew (own row, clkgen bench) | schematic | ≤ 2 ps | 1.23 ps | 0.19 ps | 0.08 ps | met |
+| clkgen_skew_cold, clkgen_skew_hot_low (own rows, clkgen bench at the crossings) | schematic | ≤ 2 ps | | 19.6 ps (-40 °C) | 11.6 ps (1.62 V, 85 °C) | pending |
+| gate_overlap (own row, gate_gap bench) | extracted | ≥ 0 ps | -47 ps | no value | -52 ps | pending |
+| power_settled (own row) | extracted | ≤ 0.01 dB | 0.018 dB | 0.012 dB | 0.031 dB | pending |
+| steps_settled (own row, codes 9 to 31) | extracted | ≤ 0.01 dB | 0.048 dB to 0.066 dB, 23 codes over | | | pending |
+| trim_settled (own row) | extracted | ≤ 0.01 dB | 0.018 dB | 0.012 dB | 0.051 dB | pending |
+| pad_margin (own row, power bench) | extracted | ≥ 0 V | 0.405 V | 0.429 V | 0.408 V | met |
+| pad_margin_hot (own row, ff at 85 °C) | extracted | ≥ 0 V | | | 0.254 V | met |
+| DRC, LVS, extraction, phase-line load, area (pa_array, drawn) | extracted | | 0.491 mm² | | | met, SIGNOFF PASS |
 
 The drivers and the clock generator take 129 mW at tt, against 104 mW in the
-coil and 139 mW for the bridge. The drawn array's gate and phase-line wiring
-cost about 20 mW of that: with the first cut's smaller wire estimates the
-same cell gave 42.9 % at tt (doc/failures, drawn wire loads). The loss
-budget is in doc/sizing.rst.
+coil and 147 mW for the bridge. The extraction added about 14 mW of driver
+wiring, and its extra delay closed the dead time, so the switches of a leg
+overlap at phase edges (doc/sizing.rst, section On the extracted array). The
+loss budget of the schematic is in doc/sizing.rst.
 
-Figures that the datasheet will need, from the same power runs at full code:
+Figures that the datasheet will need, from the same power runs at full code
+(extracted):
 
 | Figure | tt | ss | ff | ff at 85 °C |
 |---|---|---|---|---|
-| Supply power from VDD (bridge) | 139 mW | 97 mW | 180 mW | 175 mW |
-| Supply power from VDDD (drivers, clock generator) | 129 mW | 103 mW | 161 mW | 171 mW |
-| Pad voltage, lowest and highest | -0.36 V, 2.19 V | -0.39 V, 1.92 V | -0.43 V, 2.48 V | -0.39 V, 2.45 V |
-| Kit diode drop at 1 mA, bottom and top | 0.722 V, 0.850 V | 0.640 V, 0.703 V | 0.807 V, 0.979 V | 0.640 V, 0.703 V |
-| Peak pad ESD diode current (junction displacement) | 10.9 mA | 8.7 mA | 12.8 mA | 11.9 mA |
-| Worst slice voltage (cells 0 and 30, all enabled) | 0.40 V | 0.46 V | 0.47 V | 0.47 V |
-| Worst switch VDS (cell 0, from the pins) | 1.80 V | 1.59 V | 2.05 V | 2.02 V |
-| Switch-node rise and fall, 20 % to 80 % | 68 ps, 31 ps | 142 ps, 52 ps | 40 ps, 21 ps | 33 ps, 24 ps |
-| Worst supply excursion after the first period | 327 mV | 363 mV | 271 mV | 255 mV |
+| Supply power from VDD (bridge) | 147 mW | 107 mW | 207 mW | 201 mW |
+| Supply power from VDDD (drivers, clock generator) | 129 mW | 101 mW | 166 mW | 175 mW |
+| Pad voltage, lowest and highest | -0.38 V, 2.18 V | -0.23 V, 2.02 V | -0.43 V, 2.44 V | -0.40 V, 2.44 V |
+| Kit diode drop at 1 mA, bottom and top | 0.722 V, 0.850 V | 0.640 V, 0.704 V | 0.807 V, 0.979 V | 0.640 V, 0.704 V |
+| Peak pad ESD diode current (junction displacement) | 8.9 mA | 6.9 mA | 11.1 mA | 10.5 mA |
+| Worst slice voltage (cells 0 and 30, all enabled) | 0.41 V | 0.45 V | 0.47 V | 0.48 V |
+| Worst switch VDS (cell 0, from the pins) | 1.80 V | 1.59 V | 2.00 V | 2.00 V |
+| Switch-node rise and fall, 20 % to 80 % | 35 ps, 33 ps | not measured | 25 ps, 24 ps | 31 ps, 27 ps |
+| Worst supply excursion after the first period | 337 mV | 306 mV | 266 mV | 270 mV |
 
-The kit's MIM model is valid up to 5.0 V across a slice, and its 1.8 V
-transistor models up to 1.95 V, which the worst VDS at ff exceeds by 0.10 V.
-The slice voltage above is at full code, where no cell is disabled. A disabled
-slice sits at -VDD/2 plus the pad swing, so it reaches about 2.5 V; no bench
-prints it yet.
+At ss the edge measure of the power bench took edges of different periods
+(1058 ps and -964 ps), so no rise and fall time is given there. The kit's
+MIM model is valid up to 5.0 V across a slice, and its 1.8 V transistor
+models up to 1.95 V, which the worst VDS at ff exceeds by 0.05 V. The slice
+voltage above is at full code, where no cell is disabled. A disabled slice
+sits at -VDD/2 plus the pad swing, so it reaches about 2.5 V; no bench prints
+it yet.
 
 ## Start-up and mode changes
 
@@ -165,20 +168,21 @@ Set-up, from a clone, on a machine with `signoff` and Magic installed:
 
 `.ci/run` installs ngspice, Icarus Verilog, netgen and KLayout from Debian
 where they are missing, installs the pip packages and runs `make check`.
-`make check` runs the unit tests, draws the array (`make layout`), and runs
+`make check` runs the unit tests, draws and extracts the array (`make extract`), and runs
 `signoff run` on signoff/pa_array.toml (DRC, LVS and extraction of the drawn
 array, and its planted fault) and on signoff/libwptdrive.toml (every
 specification row). `make` alone runs the full-code power bench at typical.
 `make misuse` runs the mode-change benches at typical, outside CI.
 
-One whole run of `.ci/run` on a clean clone of commit f7c9325 took 20
-minutes on 8 cores and 101 CPU minutes (98.7 user, 1.9 system), against the
+One whole run of `.ci/run` on a clean clone of commit 42bb42b took 23
+minutes on 8 cores and 107 CPU minutes (104.8 user, 2.2 system), against the
 ceiling of 150. The drawn array's checks (DRC in both decks, LVS,
-extraction, the phase-load rows and the layout fault) took about 15 CPU
-minutes of that in an earlier run of signoff/pa_array.toml alone. The rest
-simulates about 860 periods of the whole circuit in about 65 ngspice
-sessions, so about 6 CPU seconds per simulated period, each session's model
-set-up included. The steps bench (23 codes of 20 periods) is about half of
+extraction, the phase-load rows and the layout fault) take about 15 CPU
+minutes of that, and `make extract` 2 minutes. The rest simulates about 860
+periods of the whole circuit, so about 6 CPU seconds per simulated period,
+each session's model set-up included. A 16-period power run costs the same
+on the extracted array as on the schematic (1 min 53 s against 1 min 50 s
+of CPU at tt). The steps bench (23 codes of 20 periods) is about half of
 those periods, the harmonic bench (16 samples of two 6-period runs) a
 quarter.
 
