@@ -8,7 +8,7 @@
 XPA_NAND_N1 pa_nand PHA pa_stack VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ phase input at the top of the stack; small, as its gate loads the phase line
 XPA_NAND_N2 pa_stack EN VSS VSS sky130_fd_pr__nfet_01v8 w=4.25 l=0.15 nf=1 ad=1.232 as=1.232 pd=9.08 ps=9.08 $ twice the top device, so the PMOS still turns on when EN falls during a PHA rise
 XPA_NAND_P1 pa_nand PHA VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ its rise starts the turn-off
-XPA_NAND_P2 pa_nand EN VDDD VDDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the phase pfet, so a rising EN turns the PMOS on after the NMOS is off
+XPA_NAND_P2 pa_nand EN VDDD VDDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the phase pfet; on the extracted array a rising EN still turns the PMOS on before the NMOS is off (gate_overlap, pending)
 XPA_OFF_DRV_N pa_off pa_nand VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ about a ninth of the turn-off pfet; keeps the PMOS off ahead of the NMOS turn-on at ff
 XPA_OFF_DRV_P pa_off pa_nand VDDD VDDD sky130_fd_pr__pfet_01v8 w=4.25 l=0.15 nf=1 ad=1.232 as=1.232 pd=9.08 ps=9.08 $ releases the turn-off pfet before the turn-on nfet conducts
 XPA_ON_DRV_N pa_on pa_nand VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with the small pfet its output rises late, after the turn-off pfet is released
@@ -18,7 +18,7 @@ XPA_ON gpa pa_on VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.1
 
 * leg A pull-down chain, switch gate high while PHBB is low or the cell is disabled
 XNA_NAND_N1 na_nand PHBB na_stack VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the falling output starts the turn-off
-XNA_NAND_N2 na_stack EN VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ strong, so a rising EN turns the NMOS off before the PMOS turns on
+XNA_NAND_N2 na_stack EN VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16 $ strong, to turn the NMOS off early at a rising EN, though not early enough on the extracted array
 XNA_NAND_P1 na_nand PHBB VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets how soon the switch turns on after a phase edge; as the pull-up NAND's, so PHBB and PHB (and PHAB and PHA) carry the same gates
 XNA_NAND_P2 na_nand EN VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, so a falling EN turns the switch on late; the NAND gives no dead time there
 XNA_OFF_DRV_P na_off na_nand VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, so the NMOS stays on until shortly before the PMOS turns on; 3.5 um removes the enable-edge overlap but costs 2.3 dB at ss

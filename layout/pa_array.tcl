@@ -603,6 +603,12 @@ proc vddd_cover {x1 x2} {
 
 # metal1 to a metal3 phase line: via1 and via2 side by side on a metal2 pad
 # from is the side the metal1 comes from (-1 below, +1 above)
+proc phase_tap {x y from} {
+    r metal2 [expr {$x - 0.2}] [expr {$y - 0.65}] [expr {$x + 0.2}] [expr {$y + 0.65}]
+    via1 $x [expr {$y + 0.4*$from}]
+    via2 $x [expr {$y - 0.35*$from}] 0.4 0.4
+}
+
 # The corridor feed carries a whole line's charge, so its tap has cut arrays the width of the
 # feed rather than one cut each.
 proc feed_tap {x y w from} {
@@ -610,12 +616,6 @@ proc feed_tap {x y w from} {
     r metal2 [expr {$x - $hw - 0.1}] [expr {$y - 1.0}] [expr {$x + $hw + 0.1}] [expr {$y + 1.0}]
     r via1 [expr {$x - $hw + 0.1}] [expr {$y + 0.25*$from}] [expr {$x + $hw - 0.1}] [expr {$y + 0.85*$from}]
     r via2 [expr {$x - $hw + 0.1}] [expr {$y - 0.25*$from}] [expr {$x + $hw - 0.1}] [expr {$y - 0.85*$from}]
-}
-
-proc phase_tap {x y from} {
-    r metal2 [expr {$x - 0.2}] [expr {$y - 0.65}] [expr {$x + 0.2}] [expr {$y + 0.65}]
-    via1 $x [expr {$y + 0.4*$from}]
-    via2 $x [expr {$y - 0.35*$from}] 0.4 0.4
 }
 
 # The array
