@@ -88,6 +88,35 @@ three points only. A split that holds the rows needs to compare CLK against a
 reference at VDD/2 (failure note "Clock split thresholds drift with
 temperature and supply").
 
+Splits tried against the drift
+------------------------------
+
+Two fronts were tried in place of the pass gate and inverter, each in
+copies of the clkgen deck as signoff writes it, with every phase line lumped
+as 12.2 ohm and 0.9 pF (schematic). Neither is in the block, because both
+miss clkgen_duty_skew at a locked corner that the present split meets.
+
+The first is an AC-coupled slicer: CLK reaches an inverter through 100 fF of
+cap_mim_m3_1, and a res_high_po biases its gate. Fed from the inverter's own
+output, the bias sits at the output's mean, which is VDD times the output's
+duty, so the threshold still reaches the skew almost one for one (-16.8 ps
+at ss, 9.2 ps at ss and -40 C). Fed from a replica inverter with its input
+tied to its output, the slicer does cut CLK at its mean, and the threshold
+drops out. The pass gate and inverter behind it still drift, though, because
+the two halves differ in kind. Of 40 random size sets, the one with the
+smallest worst case gave -1.7 ps, -9.7 ps and -0.7 ps at tt, ss and ff, and
+-4.7 ps and 1.7 ps at the crossings (failure note "AC-coupled slicer in
+front of the clock split").
+
+The second is an nfet pair with CLK coupled to one gate and the other gate
+held at the same bias, so that both NAND inputs come from the same kind of
+edge. Its first pair switches within about 1 ps of symmetry at tt, but the
+slicers that bring each output to CMOS levels see outputs of slightly
+different level and shape, and the best variant gave 15.5 ps at tt (failure
+note "Clock split from an AC-coupled differential pair"). The conversion to
+CMOS levels must compare the two outputs with each other, and that stage is
+the next step.
+
 NAND pair and non-overlap
 -------------------------
 
@@ -283,6 +312,8 @@ What was not run
 ----------------
 
 The matched-inverter split was not built, because the threshold drift alone
-exceeds the 2 ps that the rows allow. The comparator split was run at tt
-only. Mismatch was not run at ss or ff, and the harmonic investigation ran
-at tt with mismatch off only.
+exceeds the 2 ps that the rows allow. The first comparator split (a
+DC-coupled lvt pair) and the AC-coupled pair were run at tt only, and the
+slicer fronts at the five cases on the lumped lines only, none of them in
+the clkgen bench itself. Mismatch was not run at ss or ff, and the harmonic
+investigation ran at tt with mismatch off only.
