@@ -112,7 +112,7 @@ The second is an nfet pair with CLK coupled to one gate and the other gate
 held at the same bias, so that both NAND inputs come from the same kind of
 edge. Its first pair switches within about 1 ps of symmetry at tt, but the
 slicers that bring each output to CMOS levels see outputs of slightly
-different level and shape, and the best variant gave 15.5 ps at tt (failure
+different level and shape, and the best variant gave 12.0 ps at tt (failure
 note "Clock split from an AC-coupled differential pair"). The conversion to
 CMOS levels must compare the two outputs with each other, and that stage is
 the next step.

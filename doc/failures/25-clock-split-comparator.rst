@@ -28,6 +28,8 @@ resistors (125 kohm, 200 kohm at the slicers)
 as above, tails of 16 um at L = 1 um, bias at       15.5 ps     17.83 mW
 0.75 VDD, 4 kohm loads in the second pair,
 slicers of 2 um and 4 um
+first pair (as above), then two mirror-load         12.0 ps     17.38 mW
+stages with swapped inputs
 ==================================================  ==========  ==================
 
 Cause: with the gate bias resistors cut to 10 kohm, the output of the driven
@@ -46,12 +48,19 @@ level (means of 1.48 V and 1.52 V in the 15.5 ps variant) and in the shape
 of their edges. Each slicer cuts its own output at its own mean, and the two
 halves reached the NAND pair 10.6 ps and 7.7 ps apart in the two variants.
 
-Fix: none in the circuit. pa_clkgen keeps the present split. The comparator
-is closer to the goal than the slicer (its first pair is symmetric to about
-1 ps at tt), but the conversion to CMOS levels must compare the two outputs
-with each other, not each with its own mean. Two ways remain to be tried: a
-second pair whose loads swing far enough to drive the buffers directly, fed
-through coupling capacitors so that it can sit low enough, or two identical
-mirror-load stages with their inputs swapped. Either must then be run at the
+Fix: none in the circuit. pa_clkgen keeps the present split. One run tried
+the second of the two ways named below on the first pair alone (bias
+resistors at full size): the pair's outputs went through 50 fF each to two
+gates biased at 0.55 VDD, which fed two identical mirror-load stages (2 um
+nfet pair, 4 um pfet mirror, tail from the same mirror) with their inputs
+swapped. It gave 12.0 ps at tt for 17.38 mW. The two stage outputs crossed
+VDD/2 3.7 ps apart, but about 220 ps after CLK, and their slow edges grew
+that to 6.5 ps at the NAND inputs. The comparator is closer to the goal than
+the slicer (its first pair is symmetric to about 1 ps at tt), and the
+conversion to CMOS levels must compare the two outputs with each other, not
+each with its own mean. Two ways remain to be carried through: mirror-load
+stages with swapped inputs made fast enough, or a second pair whose loads
+swing far enough to drive the buffers directly, fed through coupling
+capacitors so that it can sit low enough. Either must then be run at the
 five cases and over mismatch, and must stay within the 10% power margin (the
-last variant took 1.3 mW more than the present split).
+15.5 ps variant took 1.3 mW more than the present split).
