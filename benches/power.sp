@@ -21,13 +21,14 @@ let lo = 0.2*vd
 let hi = 0.8*vd
 set lo = "$&lo"
 set hi = "$&hi"
-meas tran sw_rise_ps trig v(xcore.xarray.x0.swa) val=$lo rise=15 targ v(xcore.xarray.x0.swa) val=$hi rise=15
-meas tran sw_fall_ps trig v(xcore.xarray.x0.swa) val=$hi fall=15 targ v(xcore.xarray.x0.swa) val=$lo fall=15
+meas tran sw_rise_ps trig v(xcore.xarray.x0.swa) val=$lo rise=1 td=15.15n targ v(xcore.xarray.x0.swa) val=$hi rise=1 td=15.15n
+meas tran sw_fall_ps trig v(xcore.xarray.x0.swa) val=$hi fall=1 td=15.15n targ v(xcore.xarray.x0.swa) val=$lo fall=1 td=15.15n
 let sw_rise_ps = sw_rise_ps*1e12
 set sw_rise_ps = "$&sw_rise_ps"
 let mid = 0.5*vd
 set mid = "$&mid"
-meas tran first_edge trig at=0 targ v(xcore.xarray.x0.swa) val=$mid rise=1
+* from 500 ps, since at ss the start current lifts the held switch node near mid-rail
+meas tran first_edge trig at=0 targ v(xcore.xarray.x0.swa) val=$mid rise=1 td=500p
 let first_edge_ps = first_edge*1e12
 set first_edge_ps = "$&first_edge_ps"
 let sw_fall_ps = sw_fall_ps*1e12
@@ -99,6 +100,11 @@ let pad_mean_v = (mean(v(outp)[a1,b1]) + mean(v(outn)[a1,b1]))/2
 
 echo "coil_dbm = $&coil_dbm"
 echo "settle_db = $&settle_db"
+* coil current fundamental of the last period, i = cos*cos(wt) + sin*sin(wt), for the steady start
+let coil_cos_ma = c_last*1e3
+let coil_sin_ma = s_last*1e3
+echo "coil_cos_ma = $&coil_cos_ma"
+echo "coil_sin_ma = $&coil_sin_ma"
 echo "supply_mw = $&supply_mw"
 echo "efficiency_pct = $&efficiency_pct"
 echo "bridge_mw = $&bridge_mw"

@@ -43,9 +43,9 @@ the network has in steady operation.
 
 At t = 0 the operating point holds the bridge in its B-high state (CLK low),
 and the first CLK edge starts at 180 ps. The first bridge edge comes after
-pa_clkgen and the cell drivers, 836 ps after t = 0 at tt. We take the steady
-state just before a B-to-A edge from the linear model in
-``wptdrive/network.py`` and carry it back over the 836 ps that the bridge
+pa_clkgen and the cell drivers, about 990 ps after t = 0 at tt. We take the
+steady state just before a B-to-A edge from the linear model in
+``wptdrive/network.py`` and carry it back over the time that the bridge
 holds B-high. The operating point then sets it:
 
 * .ic on OUTP and OUTN, so that the slices between the driven switch nodes and
@@ -53,47 +53,63 @@ holds B-high. The operating point then sets it:
 * .ic on the board nodes and on the node between Ca and its ESR, for the Cb
   and Ca voltages,
 * a current source across the coil inductance and a voltage source in each
-  output bondwire, both zero after 1 ps (2 ps in the steps bench), which set the coil and bondwire
-  currents in the operating point, where the inductors are shorts.
-
-The block of parameters in the harness is written by
-``python3 scripts/steady_start.py`` (``make steady``), with the first-edge
-time and source resistance of each corner. The first edge depends a little on
-the start itself, because the load current slews the switch nodes in the dead
-time, so the times below were taken from the power bench
-(``first_edge_ps``) until the start they gave reproduced them within 15 ps:
-
-======  ==========  ==================================  =============
-Corner  First edge  Power run that measured it          Measured with
-                    (16 periods)                        this start
-======  ==========  ==================================  =============
-tt      836 ps      tt, 27 C, start for 821 ps          833 ps
-ss      993 ps      ss, 85 C, start for 982 ps          998 ps
-ff      660 ps      ff, -40 C, start for 743 ps         670 ps
-======  ==========  ==================================  =============
+  output bondwire, both zero after 1 ps (2 ps in the steps bench), which set
+  the coil and bondwire currents in the operating point, where the inductors
+  are shorts.
 
 The CLK source starts at 180 ps rather than at once, because a start at
 20 ps put both pads 0.1 V past the rails at t = 0 and the first time step
-failed ("timestep too small" at 43 fs), with kit and bench diodes alike. The deck knows its corner only by
-vdd. The amplitude scales with the code and the corner's vdd, and with the
-source resistance Rs(n) of the code.
+failed ("timestep too small" at 43 fs), with kit and bench diodes alike. The
+deck knows its corner only by vdd.
 
-Below full code the switch nodes slew with less load current, so the first
-edge comes later (801 ps at code 10 against 752 ps at code 31, tt, measured
-with the kit clock buffer that the first cut had in front of CLK). The
-generator fits each state as a quadratic in that delay, and the deck moves
-the delay by 2.33 ps for each disabled cell. That slope was not measured again
-with CLK at the pin.
+The model sees an ideal square wave, and the bridge is not one. So the
+square wave that the model is given is fitted to the bridge. For each corner
+the power bench's coil current fundamental in its last period
+(``coil_cos_ma`` and ``coil_sin_ma``) at codes 31 and 16 fixes the amplitude
+of the square wave, against the harness's estimate from the code, and the
+time of its first rising edge. Between and below those codes both follow a
+straight line in the code. The fit lands within 10 ps of the switch node's
+mid-rail crossing (``first_edge_ps``):
 
-The start is not exact, because the bridge is not the ideal square-wave source
-of the model. At tt the coil power of the first periods lies within 0.4 dB of
-its final value at full code and within 0.5 dB at code 10, and the error
-decays with the 6 ns coil mode. Every power bench therefore runs 16 periods
-and prints
-``settle_db``, the change between its last two periods, which the own rows
-hold to 0.01 dB. A start at a zero of the coil current, as first planned,
-cannot set the Ca voltage, because the operating point shorts the coil
-inductance (doc/design_review.rst).
+======  ====  ==================  ===============  ===========
+Corner  Code  Fitted first edge   first_edge_ps    Amplitude
+                                                   scale
+======  ====  ==================  ===============  ===========
+tt      31    989 ps              993 ps           0.963
+tt      16    1022 ps             1031 ps          0.952
+ss      31    1272 ps             1255 ps          0.954
+ss      16    1319 ps             1326 ps          0.931
+ff      31    788 ps              798 ps           0.964
+ff      16    809 ps              823 ps           0.965
+======  ====  ==================  ===============  ===========
+
+The phasors were read from power runs on the extracted array (16 periods,
+code 31 with the start fitted once already, code 16 with the start before the
+fit). The block of parameters in the harness is written by
+``python3 scripts/steady_start.py`` (``make steady``) from that table.
+
+The supplies need a start of their own. While the bridge is held, the network
+current flows through one leg into the die rails for about a period, and the
+supply bondwires would start with no current. Without a supply start the die
+rails rang by 300 mV for ten periods (the old figure of the supply_decoupling
+item), and the ring moved coil power by up to 1 dB. So each die rail is held
+to the board rail through 10 mohm until 50 ps before the first edge, and a
+current source across each supply bondwire gives it the steady mean supply
+current of the corner and code until the same moment (the mean supply
+currents at codes 0, 16 and 31 of the same runs, as a quadratic in the code).
+The hold is a bench part, like the start sources, and carries no current after
+the release. In a 40-period power run at tt with this supply start (extracted
+array), coil power settled at 20.135 dBm and efficiency at 36.08% by the 25th
+period, and the die rails then moved by 22 mV (VDD) and 44 mV (VDDD) within a
+period.
+
+The start is still not exact. At tt the coil power of the first periods lies
+within 0.4 dB of its final value, and the error decays with the 6 ns coil
+mode. Every power bench therefore runs 16 periods and prints ``settle_db``,
+the change between its last two periods, which the own rows hold to 0.01 dB.
+A start at a zero of the coil current, as first planned, cannot set the Ca
+voltage, because the operating point shorts the coil inductance
+("Design review", first table).
 
 Run lengths
 -----------

@@ -406,3 +406,11 @@ ss, where the switch nodes then stall and the coil power drops below the
 in signoff/pending. An enable edge needs dead time of its own, for example
 a later EN at the pull-up NANDs, and the phase edges a turn-off that tracks
 the corner, rather than one fixed strength for every corner.
+
+An enable latch in each leg, open only in the leg's own low half, was drawn
+and run on the extracted array as a further attempt at the enable-edge
+overlap. It moved each enable edge onto a phase edge but left the overlap of
+that phase edge (-61.4 ps at tt and -57.2 ps at ff after an enable rise), lost
+the second leg at ss, and cost about 1.4 points of efficiency at tt, so it was
+not kept (failure note "Enable latches without the overlap they were meant to
+remove").

@@ -50,8 +50,10 @@ Every bench drives CLK from a pulse source with 60 ps edges (20 % to 80 %)
 behind 50 ohm, straight at the pin, and the harmonic bench runs each sample at
 49.5 % and at 50.5 % duty. A duty error at the pin goes one for one into the
 phases, so 0.5 % already uses about a third of the second-harmonic budget.
-Over the edges allowed, the split's own skew stays within 3.5 ps at every
-corner (doc/clkgen.rst).
+Over the edges allowed, the split's own skew stays within 3.5 ps at tt, ss
+and ff. At ss and -40 C it reaches 19.6 ps, and at ff, 1.62 V and 85 C
+11.6 ps, so those two cases stand open in the pending list ("pa_clkgen: the
+two-phase clock generator", clkgen bench on the schematic).
 
 ## EN pins
 
