@@ -202,9 +202,13 @@ review of the plan's revisions after it. Figures are from the schematic.
      - Die rails move 266 mV at tt and 403 mV at ss; 310 pF against 150 pH
        resonates near 740 MHz.
      - Supply ripple moves the edges and the figures
-     - Not fixed. Damped MOS capacitors under the slices brought tt to
-       76 mV in a trial, but the ss run then outlasted 30 minutes and the
-       ff run stopped (doc/failures on the supply ring).
+     - Partly. Most of the excursion came from the bench's start, in which
+       the supply bondwires carried no current. With a supply start the die
+       rails move by 64 mV at tt, 100 mV at ss and 103 mV at ff (failure note
+       "Coil power still moving at the end of the benches"). Damped MOS
+       capacitors under the slices brought tt to 76 mV in an earlier trial,
+       but the ss run then outlasted 30 minutes and the ff run stopped
+       (failure note on the supply ring).
      - supply_excursion_mv of the power bench; supply_decoupling in
        signoff/pending.
    * - 6

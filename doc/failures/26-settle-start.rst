@@ -21,25 +21,25 @@ edge was put at the switch node's mid-rail crossing. The bridge's real
 fundamental is 3% to 7% weaker, and its phase matches an edge up to 20 ps off
 that crossing.
 
-Fix: the harness holds each die rail at the board rail until 50 ps before
-the first bridge edge and starts each supply bondwire with the steady mean
-supply current of the corner and code, and the square wave of the network
-start is fitted to the coil current fundamental that the power bench prints
-(section Steady start of "Benches"). With both, the power bench changes by
-0.0003 dB at tt and 0.0011 dB at ss between its last two periods, and by
-0.0109 dB at ff, where coil power rises from 20.68 dBm in the second period to
-21.29 dBm in the seventh before it falls back (single-corner power runs on the
-extracted array, 16 periods, with the fit as committed with this note; the tt
-and ss figures with the first fit).
-In a 40-period tt run coil power settles at 20.135 dBm, 0.007 dB below the
-16-period figure. The power bench's supply_excursion_mv, which counts from
-the second period, fell from 337 mV to 64 mV at tt.
+Fix: the harness holds each die rail at the board rail until 50 ps before the
+first bridge edge and starts each supply bondwire with the steady mean supply
+current of the corner and code, and the square wave of the network start is
+fitted to the coil current fundamental that the power bench prints (section
+Steady start of "Benches"). With both, the power bench changes by 0.0023 dB at
+tt, 0.0011 dB at ss and 0.0109 dB at ff between its last two periods
+(extracted, .ci/run of commit bdd452a). At ff coil power rises from 20.68 dBm
+in the second period to 21.29 dBm in the seventh before it falls back, so the
+fit does not reach the network's slow mode there. In a 40-period tt run with
+the supply start alone, coil power settled at 20.135 dBm, 0.007 dB below the
+16-period figure of the .ci/run. The power bench's supply_excursion_mv, which
+counts from the second period, fell from 337 mV to 64 mV at tt.
 
-Not fixed: the steps bench. With the same start, codes 16 and 31 at tt change
-by 0.029 dB and 0.015 dB in their worse window. Before the enable (periods 10
-and 11 of the start at code 15) coil power still climbs by 0.011 dB a period,
-and after the enable of one more cell it climbs 0.64 dB over seven periods
-and still moves by 0.03 dB a period in the last. That second part is the
-network's own response to a step of one cell, which a start cannot remove.
-Measuring each code from its own fitted start, with no step within the run,
-would remove it, at the cost of a second start per code.
+Not fixed: the steps bench. With the same start, the 23 codes at tt change by
+0.015 dB (code 31) to 0.054 dB (code 9) in their worse window (same run).
+Before the enable (periods 10 and 11 of the start at code 15, in a
+single-corner run that printed every period) coil power still climbs by 0.011
+dB a period, and after the enable of one more cell it climbs 0.64 dB over
+seven periods and still moves by 0.03 dB a period in the last. That second
+part is the network's own response to a step of one cell, which a start cannot
+remove. Measuring each code from its own fitted start, with no step within the
+run, would remove it, at the cost of a second start per code.

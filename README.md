@@ -66,7 +66,7 @@ sky130_fd_sc_hd__buf_8, which is what the benches drive the pins with.
 ## Results
 
 Every figure below comes from the run of `.ci/run` on a clean clone of
-commit 42bb42b, whose circuits, benches and configurations this commit keeps.
+commit bdd452a, whose circuits, benches and configurations this commit keeps.
 The benches simulate pa_array from the extraction of the drawn array
 (doc/layout.rst, section Extracted view for the benches), with pa_clkgen and
 pa_bias as schematics and the wiring resistance lumped in pa_core. The
@@ -77,29 +77,29 @@ and C), ff (1.98 V, -40 °C, low R and C).
 
 | Row | View | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| coil_power, function_typical (power bench) | extracted | ≥ 18 dBm, ≥ 20 dBm at tt | 20.19 dBm | 18.99 dBm | 21.17 dBm | met |
-| efficiency (power bench) | extracted | ≥ 40 % | 37.7 % | 38.1 % | 35.1 % | pending |
-| efficiency_typical (stretch) | extracted | ≥ 50 % | 37.7 % | | | missed, gates nothing |
-| supply_power (power bench) | extracted | ≤ 300 mW at tt | 277 mW | 208 mW | 373 mW | met |
+| coil_power, function_typical (power bench) | extracted | ≥ 18 dBm, ≥ 20 dBm at tt | 20.14 dBm | 18.96 dBm | 21.06 dBm | met |
+| efficiency (power bench) | extracted | ≥ 40 % | 36.2 % | 37.0 % | 34.2 % | pending |
+| efficiency_typical (stretch) | extracted | ≥ 50 % | 36.2 % | | | missed, gates nothing |
+| supply_power (power bench) | extracted | ≤ 300 mW at tt | 285 mW | 212 mW | 373 mW | met |
 | function_off (off bench, code 0) | extracted | ≤ -30 dBm | -103.5 dBm | -106.0 dBm | -90.5 dBm | met |
-| trimmed_power (trim command) | extracted | 15.5 to 16.5 dBm | 15.88 dBm (code 19) | 15.87 dBm (code 22) | 16.00 dBm (code 17) | met |
-| code_steps (steps bench, codes 9 to 31) | extracted | ≥ 0.05 dB | 0.238 dB (code 31) to 1.136 dB (code 9) | | | met |
-| second_harmonic (harmonic bench, 16 samples) | schematic | ≤ -26 dBc | -20.70 dBc worst, -23.82 dBc best, 16 of 16 over | | | pending |
+| trimmed_power (trim command) | extracted | 15.5 to 16.5 dBm | 15.84 dBm (code 19) | 15.88 dBm (code 22) | 15.83 dBm (code 17) | met |
+| code_steps (steps bench, codes 9 to 31) | extracted | ≥ 0.05 dB | 0.292 dB (code 31) to 1.206 dB (code 9) | | | met |
+| second_harmonic (harmonic bench, 16 samples) | schematic | ≤ -26 dBc | -22.37 dBc worst, -27.34 dBc best, 13 of 16 over | | | pending |
 | logic_bench, logic_reset (Icarus) | RTL | 0 | 0, 0 | | | met |
 | model_code_steps, model_agreement | | | | | | pending: model not built |
 | flow_violations, slack_slow, slack_fast | | | | | | pending: flow not built |
 | clkgen_duty_skew (own row, clkgen bench) | schematic | ≤ 2 ps | 1.23 ps | 0.19 ps | 0.08 ps | met |
 | clkgen_skew_cold, clkgen_skew_hot_low (own rows, clkgen bench at the crossings) | schematic | ≤ 2 ps | | 19.6 ps (-40 °C) | 11.6 ps (1.62 V, 85 °C) | pending |
 | gate_overlap (own row, gate_gap bench) | extracted | ≥ 0 ps | -47 ps | no value | -52 ps | pending |
-| power_settled (own row) | extracted | ≤ 0.01 dB | 0.018 dB | 0.012 dB | 0.031 dB | pending |
-| steps_settled (own row, codes 9 to 31) | extracted | ≤ 0.01 dB | 0.048 dB to 0.066 dB, 23 codes over | | | pending |
-| trim_settled (own row) | extracted | ≤ 0.01 dB | 0.018 dB | 0.012 dB | 0.051 dB | pending |
-| pad_margin (own row, power bench) | extracted | ≥ 0 V | 0.405 V | 0.429 V | 0.408 V | met |
-| pad_margin_hot (own row, ff at 85 °C) | extracted | ≥ 0 V | | | 0.254 V | met |
+| power_settled (own row) | extracted | ≤ 0.01 dB | 0.0023 dB | 0.0011 dB | 0.0109 dB | pending |
+| steps_settled (own row, codes 9 to 31) | extracted | ≤ 0.01 dB | 0.015 dB (code 31) to 0.054 dB (code 9), 23 codes over | | | pending |
+| trim_settled (own row) | extracted | ≤ 0.01 dB | 0.0027 dB | 0.0021 dB | 0.0109 dB | pending |
+| pad_margin (own row, power bench) | extracted | ≥ 0 V | 0.410 V | 0.428 V | 0.413 V | met |
+| pad_margin_hot (own row, ff at 85 °C) | extracted | ≥ 0 V | | | 0.264 V | met |
 | DRC, LVS, extraction, phase-line load, area (pa_array, drawn) | extracted | | 0.491 mm² | | | met, SIGNOFF PASS |
 
-The drivers and the clock generator take 129 mW at tt, against 104 mW in the
-coil and 147 mW for the bridge. The extraction added about 14 mW of driver
+The drivers and the clock generator take 133 mW at tt, against 103 mW in the
+coil and 153 mW for the bridge. The extraction added about 14 mW of driver
 wiring, and its extra delay closed the dead time, so the switches of a leg
 overlap at phase edges (doc/sizing.rst, section On the extracted array). The
 loss budget of the schematic is in doc/sizing.rst.
@@ -109,20 +109,19 @@ Figures that the datasheet will need, from the same power runs at full code
 
 | Figure | tt | ss | ff | ff at 85 °C |
 |---|---|---|---|---|
-| Supply power from VDD (bridge) | 147 mW | 107 mW | 207 mW | 201 mW |
-| Supply power from VDDD (drivers, clock generator) | 129 mW | 101 mW | 166 mW | 175 mW |
-| Pad voltage, lowest and highest | -0.38 V, 2.18 V | -0.23 V, 2.02 V | -0.43 V, 2.44 V | -0.40 V, 2.44 V |
+| Supply power from VDD (bridge) | 153 mW | 110 mW | 208 mW | 198 mW |
+| Supply power from VDDD (drivers, clock generator) | 133 mW | 102 mW | 165 mW | 174 mW |
+| Pad voltage, lowest and highest | -0.38 V, 2.19 V | -0.30 V, 1.92 V | -0.40 V, 2.42 V | -0.36 V, 2.41 V |
 | Kit diode drop at 1 mA, bottom and top | 0.722 V, 0.850 V | 0.640 V, 0.704 V | 0.807 V, 0.979 V | 0.640 V, 0.704 V |
-| Peak pad ESD diode current (junction displacement) | 8.9 mA | 6.9 mA | 11.1 mA | 10.5 mA |
-| Worst slice voltage (cells 0 and 30, all enabled) | 0.41 V | 0.45 V | 0.47 V | 0.48 V |
-| Worst switch VDS (cell 0, from the pins) | 1.80 V | 1.59 V | 2.00 V | 2.00 V |
-| Switch-node rise and fall, 20 % to 80 % | 35 ps, 33 ps | not measured | 25 ps, 24 ps | 31 ps, 27 ps |
-| Worst supply excursion after the first period | 337 mV | 306 mV | 266 mV | 270 mV |
+| Peak pad ESD diode current (junction displacement) | 9.1 mA | 7.1 mA | 10.7 mA | 10.1 mA |
+| Worst slice voltage (cells 0 and 30, all enabled) | 0.42 V | 0.35 V | 0.46 V | 0.46 V |
+| Worst switch VDS (cell 0, from the pins) | 1.80 V | 1.60 V | 2.01 V | 2.01 V |
+| Switch-node rise and fall, 20 % to 80 % | 35 ps, 33 ps | 55 ps, 47 ps | 25 ps, 24 ps | 30 ps, 27 ps |
+| Worst supply excursion after the first period | 64 mV | 100 mV | 103 mV | 113 mV |
 
-At ss the edge measure of the power bench took edges of different periods
-(1058 ps and -964 ps), so no rise and fall time is given there. The kit's
+The switch-node edges are measured in the last period. The kit's
 MIM model is valid up to 5.0 V across a slice, and its 1.8 V transistor
-models up to 1.95 V, which the worst VDS at ff exceeds by 0.05 V. The slice
+models up to 1.95 V, which the worst VDS at ff exceeds by 0.06 V. The slice
 voltage above is at full code, where no cell is disabled. A disabled slice
 sits at -VDD/2 plus the pad swing, so it reaches about 2.5 V; no bench prints
 it yet.
@@ -176,17 +175,19 @@ array, and its planted fault) and on signoff/libwptdrive.toml (every
 specification row). `make` alone runs the full-code power bench at typical.
 `make misuse` runs the mode-change benches at typical, outside CI.
 
-One whole run of `.ci/run` on a clean clone of commit 42bb42b took 23
-minutes on 8 cores and 107 CPU minutes (104.8 user, 2.2 system), against the
-ceiling of 150. The drawn array's checks (DRC in both decks, LVS,
-extraction, the phase-load rows and the layout fault) take about 15 CPU
-minutes of that, and `make extract` 2 minutes. The rest simulates about 860
-periods of the whole circuit, so about 6 CPU seconds per simulated period,
-each session's model set-up included. A 16-period power run costs the same
-on the extracted array as on the schematic (1 min 53 s against 1 min 50 s
-of CPU at tt). The steps bench (23 codes of 20 periods) is about half of
-those periods, the harmonic bench (16 samples of two 6-period runs) a
-quarter.
+One whole run of `.ci/run` on a clean clone of commit bdd452a, with an empty
+HOME, took 30 minutes on 8 cores and 148.5 CPU minutes (145.5 user, 3.1
+system), against the ceiling of 150. That is too close to the ceiling. The
+benches did not grow: the machine ran about 1.4 times slower than for the run
+of commit 42bb42b (107 CPU minutes), and a clkgen run at tt, whose deck this
+commit does not touch, took 60 s of CPU afterwards against 42 s then. Of the
+benches, the steps bench (23 codes of 20 periods) took 57 minutes, the
+harmonic bench (16 samples of two 6-period runs) 25, the trim 18 and the
+power bench 12, summed over their runs. The drawn array's checks (DRC in both
+decks, LVS, extraction, the phase-load rows and the layout fault) take about
+15 CPU minutes of the morning's speed, and `make extract` 2 minutes. A
+16-period power run costs the same on the extracted array as on the
+schematic.
 
 ## Documents
 
