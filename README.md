@@ -175,10 +175,11 @@ array, and its planted fault) and on signoff/libwptdrive.toml (every
 specification row). `make` alone runs the full-code power bench at typical.
 `make misuse` runs the mode-change benches at typical, outside CI.
 
-One whole run of `.ci/run` on a clean clone of commit bdd452a, with an empty
-HOME, took 30 minutes on 8 cores and 148.5 CPU minutes (145.5 user, 3.1
-system), against the ceiling of 150. That is too close to the ceiling. The
-benches did not grow: the machine ran about 1.4 times slower than for the run
+The last whole run of `.ci/run`, on a clean clone of commit 6779db4 with an
+empty HOME, took 32 minutes on 8 cores and 158.6 CPU minutes (155.4 user, 3.2
+system), over the ceiling of 150; the run before it, of commit bdd452a, took
+30 minutes and 148.5 CPU minutes (145.5 user, 3.1 system). The ceiling is
+missed and stands in signoff/pending (ci_cpu). The benches did not grow: the machine ran about 1.4 times slower than for the run
 of commit 42bb42b (107 CPU minutes), and a clkgen run at tt, whose deck this
 commit does not touch, took 60 s of CPU afterwards against 42 s then. Of the
 benches, the steps bench (23 codes of 20 periods) took 57 minutes, the
