@@ -26,8 +26,8 @@ COIL = {
     "ss": {31: (-47.12, -294.42), 16: (19.85, -149.84)},
     "ff": {31: (10.06, 379.88), 16: (-21.05, 196.42)},
 }
-# the first edge falls within this window after t = 0
-EDGE_WINDOW = (0.5 * PERIOD, 1.5 * PERIOD)
+# the first edge comes at least this long after t = 0, and within one period of it
+EARLIEST_EDGE = 0.5 * PERIOD
 
 # Mean supply currents (A) of the steady run at codes 0, 16 and 31, VDD (bridge) and VDDD
 # (drivers and clock), from the same runs. Below full code the bridge current stays high,
@@ -60,7 +60,7 @@ def square_wave(corner, code):
     model = amplitude(setting["vdd"], code) * Network(rs=setting["rs"]).response(F0)[0] * (-4j / np.pi)
     ratio = measured / model
     edge = (-np.angle(ratio) / w) % PERIOD
-    while edge < EDGE_WINDOW[0]:
+    while edge < EARLIEST_EDGE:
         edge += PERIOD
     return abs(ratio), edge
 
@@ -78,10 +78,6 @@ def block():
         states = [start_state(net, waves[corner][31][1] + d) for d in delays]
         fits[corner] = {name: np.polyfit(delays, [state[name] for state in states], 2) for name in names}
 
-    def pick(name, power):
-        tt, ss, ff = (fits[c][name][2 - power] for c in ("tt", "ss", "ff"))
-        return f"(vdd < 1.7 ? {ss:.6g} : (vdd > 1.9 ? {ff:.6g} : {tt:.6g}))"
-
     # the deck knows its corner only through vdd
     def by_corner(values):
         tt, ss, ff = (f"{values[c] if abs(values[c]) > 1e-15 else 0:.6g}" for c in ("tt", "ss", "ff"))
@@ -93,7 +89,8 @@ def block():
     lines.append(f".param s_scale={{{by_corner({c: waves[c][31][0] for c in CORNERS})}"
                  f" + (31 - ncode)*{by_corner(scale_per_code)}}}")
     for name in names:
-        lines.append(f".param s_{name}={{{pick(name, 0)} + {pick(name, 1)}*s_delay + {pick(name, 2)}*s_delay*s_delay}}")
+        terms = [by_corner({c: fits[c][name][2 - power] for c in fits}) for power in range(3)]
+        lines.append(f".param s_{name}={{{terms[0]} + {terms[1]}*s_delay + {terms[2]}*s_delay*s_delay}}")
 
     release = {c: waves[c][31][1] - RELEASE_LEAD for c in CORNERS}
     lines.append(f".param s_release={{{by_corner(release)} + s_delay}}")
