@@ -186,9 +186,11 @@ benches, the steps bench (23 codes of 20 periods) took 57 minutes, the
 harmonic bench (16 samples of two 6-period runs) 25, the trim 18 and the
 power bench 12, summed over their runs. The drawn array's checks (DRC in both
 decks, LVS, extraction, the phase-load rows and the layout fault) take about
-15 CPU minutes of the morning's speed, and `make extract` 2 minutes. A
-16-period power run costs the same on the extracted array as on the
-schematic.
+15 CPU minutes of the morning's speed, and `make extract` 2 minutes. The rest
+of the run of commit bdd452a simulates about 860 periods of the whole circuit,
+so about 9 CPU seconds per simulated period at this machine's speed (6 s in the
+run of commit 42bb42b), each session's model set-up included. A 16-period
+power run costs the same on the extracted array as on the schematic.
 
 ## Documents
 
