@@ -107,6 +107,18 @@ The start is still not exact. At tt the coil power of the first periods lies
 within 0.4 dB of its final value, and the error decays with the 6 ns coil
 mode. Every power bench therefore runs 16 periods and prints ``settle_db``,
 the change between its last two periods, which the own rows hold to 0.01 dB.
+
+The steps bench does not wait for the start to settle. It runs code-1 and
+code for six periods each, from their own starts, and takes the step as the
+difference of their coil power in the sixth period. In 14-period runs of a
+deck that printed every period (not kept; tt, extracted array, commit fa5fcf8,
+codes 8, 9, 16, 24 and 31), coil power dips 0.1 dB to 0.2 dB below its final
+value in the fourth period and climbs back by the twelfth, by nearly the same
+amount at neighbouring codes. The step from code 8 to code 9
+reads 1.035 dB in the sixth period and 1.026 dB in the fourteenth, so the
+difference holds within 0.01 dB long before either run has settled, against
+a least step of 0.28 dB and a row of 0.05 dB. The steps bench's settle_db is
+therefore the settling of its two runs, and not of the step.
 A start at a zero of the coil current, as first planned, cannot set the Ca
 voltage, because the operating point shorts the coil inductance
 ("Design review", first table).
@@ -122,8 +134,8 @@ power      16           coil_dbm, efficiency_pct, supply_mw, settle_db,
                         supply excursion, diode current, pad_margin_v,
                         pad_drift_mv, first_edge_ps
 off        5            coil_dbm at code 0
-steps      6 + 14       step_db from code-1 to code, settle_db; one start
-                        at code-1, cell code-1 enabled after period 6
+steps      2 x 6        step_db from code-1 to code, settle_db; a run at
+                        code-1 and a run at code, each from its own start
 harmonic   2 x 6        h2_dbc, the worse of 49.5% and 50.5% CLK duty,
                         schematic array (command, benches/harmonic.py)
 trim       3 x 16       trimmed_dbm (command, wptdrive/trim.py)

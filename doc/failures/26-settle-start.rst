@@ -41,5 +41,24 @@ single-corner run that printed every period) coil power still climbs by 0.011
 dB a period, and after the enable of one more cell it climbs 0.64 dB over
 seven periods and still moves by 0.03 dB a period in the last. That second
 part is the network's own response to a step of one cell, which a start cannot
-remove. Measuring each code from its own fitted start, with no step within the
-run, would remove it, at the cost of a second start per code.
+remove.
+
+The steps bench now measures each code from its own start, with no step
+within a run: six periods at code-1 and six at code (section Steady start of
+"Benches"). That removes the step response and cuts the bench's CPU time by about
+30%, but each run still carries the start transient. In single-corner runs
+at tt (commit fa5fcf8) the 23 codes change by 0.035 dB (code 19) to 0.052 dB
+(code 9) between the fifth and sixth periods of their worse run, while the step
+from code 8 to code 9 agrees within 0.01 dB with that between two 14-period
+runs.
+
+What the start transient is not: at code 31 and tt, coil power in the first
+two periods lies within 0.001 dB of its final value, dips to 0.12 dB below it in
+the fourth period and is back by the twelfth. Scaling the start's square wave
+by 1% up or down moved the first two periods by 0.07 dB but left the dip at the
+same 20.027 dBm, and the die rails' and pads' means stay within 5 mV of their
+final values in every period. The ramp of the start sources does move it: with
+the 2 ps ramp of the steps bench the dip is 0.2 dB deep. Shifting the start's
+first edge by 4 ps either way ended both runs with "timestep too small" within
+six periods. The next attempt should look at the states that the start sets
+through the ramp of its sources, the Ca and Cb voltages.
