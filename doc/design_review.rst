@@ -238,12 +238,14 @@ review of the plan's revisions after it. Figures are from the schematic.
      - A step needs 8 to 15 periods to ring out to 0.01 dB, so two steady
        starts a step cost 32 periods.
      - CI time
-     - One start a step: the run starts at code-1 and enables one more cell
-       after the twelfth period, and measures eight periods after it, 20
-       periods in all. With the first cut's cell, runs at codes 10 and 31
-       (tt) still changed by 0.035 dB a period 13 periods after the step.
-       With the new cell the network settles faster at full code (0.009 dB
-       at code 31) but still creeps below it (0.036 dB at code 9).
+     - First one start a step (code-1 for twelve periods, then one more
+       cell enabled and eight periods more), which still moved by 0.015 dB
+       to 0.054 dB a period at its end (extracted, .ci/run of commit
+       bdd452a), as the step itself rings for longer. Now two starts of six
+       periods, at code-1 and at code, and the step is the difference in
+       their sixth period: both carry the same start transient, and the
+       difference agrees within 0.01 dB with that of two 14-period runs
+       (code 8 to 9, tt), so 12 periods a step suffice.
      - Row steps_settled, in signoff/pending; CPU minutes in the README.
    * - 13
      - The whole CI run passes 150 CPU minutes once the harmonic bench runs
@@ -258,7 +260,7 @@ review of the plan's revisions after it. Figures are from the schematic.
 The stuck-enable case of the first review (finding 6) is not planted as a
 fault, because a fault reruns its row, and code_steps is 23 runs. A stuck
 enable would show in the steps bench as a rise under 0.05 dB at its code,
-since each step now enables exactly one cell during the run. What is not
+since its two runs differ by exactly one enabled cell. What is not
 covered is a start error that hides such a step, which steps_settled
 (pending) would bound.
 

@@ -43,22 +43,27 @@ seven periods and still moves by 0.03 dB a period in the last. That second
 part is the network's own response to a step of one cell, which a start cannot
 remove.
 
-The steps bench now measures each code from its own start, with no step
-within a run: six periods at code-1 and six at code (section Steady start of
-"Benches"). That removes the step response and cuts the bench's CPU time by about
-30%, but each run still carries the start transient. In single-corner runs
-at tt (commit fa5fcf8) the 23 codes change by 0.035 dB (code 19) to 0.052 dB
-(code 9) between the fifth and sixth periods of their worse run, while the step
-from code 8 to code 9 agrees within 0.01 dB with that between two 14-period
-runs.
+The steps bench now measures each code from its own start, with no step within
+a run: six periods at code-1 and six at code (section Steady start of
+"Benches"). That removes the step response and cuts the bench's CPU time by
+a third, but each run still carries the start transient. In the .ci/run of
+commit 86ce6d6 (tt, extracted) the 23 codes change by 0.035 dB (code 19) to
+0.052 dB (code 9) between the fifth and sixth periods of their worse run,
+while the step from code 8 to code 9 agrees within 0.01 dB with that between
+two 14-period runs.
 
-What the start transient is not: at code 31 and tt, coil power in the first
-two periods lies within 0.001 dB of its final value, dips to 0.12 dB below it in
-the fourth period and is back by the twelfth. Scaling the start's square wave
-by 1% up or down moved the first two periods by 0.07 dB but left the dip at the
-same 20.027 dBm, and the die rails' and pads' means stay within 5 mV of their
-final values in every period. The ramp of the start sources does move it: with
-the 2 ps ramp of the steps bench the dip is 0.2 dB deep. Shifting the start's
-first edge by 4 ps either way ended both runs with "timestep too small" within
-six periods. The next attempt should look at the states that the start sets
-through the ramp of its sources, the Ca and Cb voltages.
+What the start transient is not (single-corner runs of commit fa5fcf8 with a
+deck that printed every period, not kept): at code 31 and tt, coil power in
+the first two periods lies within 0.001 dB of its final value, dips to 0.12 dB
+below it in the fourth period and is back by the twelfth. Scaling the start's
+square wave by 1% up or down moved the first two periods by 0.07 dB but left
+the dip at the same 20.027 dBm, and the means of the die rails and of the pads
+stay within 5 mV of their final values in every period after the first. The
+ramp of the start sources does move it: with the 2 ps ramp of the steps bench
+the dip is 0.2 dB deep. Setting the Ca and Cb start voltages apart by the
+charge that the coil start source's ramp would move (its current times half
+the ramp) made the first periods several dB worse with either sign, so that
+charge is not what the start misses. Shifting the start's first edge by 4 ps
+either way ended both runs with "timestep too small" within six periods. The
+next attempt should take the network state from a long transistor run instead
+of from the linear model.

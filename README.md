@@ -66,7 +66,7 @@ sky130_fd_sc_hd__buf_8, which is what the benches drive the pins with.
 ## Results
 
 Every figure below comes from the run of `.ci/run` on a clean clone of
-commit bdd452a, whose circuits, benches and configurations this commit keeps.
+commit 86ce6d6, whose circuits, benches and configurations this commit keeps.
 The benches simulate pa_array from the extraction of the drawn array
 (doc/layout.rst, section Extracted view for the benches), with pa_clkgen and
 pa_bias as schematics and the wiring resistance lumped in pa_core. The
@@ -83,7 +83,7 @@ and C), ff (1.98 V, -40 °C, low R and C).
 | supply_power (power bench) | extracted | ≤ 300 mW at tt | 285 mW | 212 mW | 373 mW | met |
 | function_off (off bench, code 0) | extracted | ≤ -30 dBm | -103.5 dBm | -106.0 dBm | -90.5 dBm | met |
 | trimmed_power (trim command) | extracted | 15.5 to 16.5 dBm | 15.84 dBm (code 19) | 15.88 dBm (code 22) | 15.83 dBm (code 17) | met |
-| code_steps (steps bench, codes 9 to 31) | extracted | ≥ 0.05 dB | 0.292 dB (code 31) to 1.206 dB (code 9) | | | met |
+| code_steps (steps bench, codes 9 to 31) | extracted | ≥ 0.05 dB | 0.285 dB (code 31) to 1.035 dB (code 9) | | | met |
 | second_harmonic (harmonic bench, 16 samples) | schematic | ≤ -26 dBc | -22.37 dBc worst, -27.34 dBc best, 13 of 16 over | | | pending |
 | logic_bench, logic_reset (Icarus) | RTL | 0 | 0, 0 | | | met |
 | model_code_steps, model_agreement | | | | | | pending: model not built |
@@ -92,7 +92,7 @@ and C), ff (1.98 V, -40 °C, low R and C).
 | clkgen_skew_cold, clkgen_skew_hot_low (own rows, clkgen bench at the crossings) | schematic | ≤ 2 ps | | 19.6 ps (-40 °C) | 11.6 ps (1.62 V, 85 °C) | pending |
 | gate_overlap (own row, gate_gap bench) | extracted | ≥ 0 ps | -47 ps | no value | -52 ps | pending |
 | power_settled (own row) | extracted | ≤ 0.01 dB | 0.0023 dB | 0.0011 dB | 0.0109 dB | pending |
-| steps_settled (own row, codes 9 to 31) | extracted | ≤ 0.01 dB | 0.015 dB (code 31) to 0.054 dB (code 9), 23 codes over | | | pending |
+| steps_settled (own row, codes 9 to 31) | extracted | ≤ 0.01 dB | 0.035 dB (code 19) to 0.052 dB (code 9), 23 codes over | | | pending |
 | trim_settled (own row) | extracted | ≤ 0.01 dB | 0.0027 dB | 0.0021 dB | 0.0109 dB | pending |
 | pad_margin (own row, power bench) | extracted | ≥ 0 V | 0.410 V | 0.428 V | 0.413 V | met |
 | pad_margin_hot (own row, ff at 85 °C) | extracted | ≥ 0 V | | | 0.264 V | met |
@@ -175,21 +175,19 @@ array, and its planted fault) and on signoff/libwptdrive.toml (every
 specification row). `make` alone runs the full-code power bench at typical.
 `make misuse` runs the mode-change benches at typical, outside CI.
 
-The last whole run of `.ci/run`, on a clean clone of commit 6779db4 with an
-empty HOME, took 32 minutes on 8 cores and 158.6 CPU minutes (155.4 user, 3.2
-system), over the ceiling of 150; the run before it, of commit bdd452a, took
-30 minutes and 148.5 CPU minutes (145.5 user, 3.1 system). The ceiling is
-missed and stands in signoff/pending (ci_cpu). The benches did not grow: the machine ran about 1.4 times slower than for the run
-of commit 42bb42b (107 CPU minutes), and a clkgen run at tt, whose deck this
-commit does not touch, took 60 s of CPU afterwards against 42 s then. Of the
-benches, the steps bench (23 codes of 20 periods) took 57 minutes, the
-harmonic bench (16 samples of two 6-period runs) 25, the trim 18 and the
-power bench 12, summed over their runs. The drawn array's checks (DRC in both
-decks, LVS, extraction, the phase-load rows and the layout fault) take about
-15 CPU minutes of the morning's speed, and `make extract` 2 minutes. The rest
-of the run of commit bdd452a simulates about 860 periods of the whole circuit,
-so about 9 CPU seconds per simulated period at this machine's speed (6 s in the
-run of commit 42bb42b), each session's model set-up included. A 16-period
+The last whole run of `.ci/run`, on a clean clone of commit 86ce6d6 with an
+empty HOME, took 27 minutes on 8 cores and 126.2 CPU minutes (123.4 user, 2.9
+system), against the ceiling of 150. Of the benches, the steps bench (23 codes,
+each two runs of 6 periods) took 37 minutes, the harmonic bench (16 samples of
+two 6-period runs) 24, the trim 18, the power bench 13, the clkgen bench 5, the
+gate_gap bench 4 and the off bench 3, summed over their runs, which are
+single-threaded. The steps bench took 57 minutes in the run of commit 6779db4
+(158.6 CPU minutes in all), when it ran 20 periods a code with a step within
+the run; the other benches took the same time in both runs. The drawn array's
+checks (DRC in both decks, LVS, extraction, the phase-load rows and the layout
+fault) and `make extract` take most of the rest. The whole circuit costs about
+8 CPU seconds per simulated period in the steps bench and 12 s in the power
+bench, each run's operating point included. A 16-period
 power run costs the same on the extracted array as on the schematic.
 
 ## Documents
