@@ -12,51 +12,36 @@ save i(vcoil)
 * The start at code 21 fails at its first step when the start sources ramp off in 1 ps.
 alterparam tramp=2p
 
-* code-1
-alterparam step=0
-reset
-tran 1p 6.06n 0 10p
-linearize
-let ph = 2*pi*990e6*time
-let ic = i(vcoil)
-let p = vector(2)
-let k = 0
-while k < 2
-  let a = (4 + k)*1010
-  let b = a + 1009
-  let c = 2*mean(ic[a,b]*cos(ph[a,b]))
-  let s = 2*mean(ic[a,b]*sin(ph[a,b]))
-  let p[k] = 10*log10((c^2 + s^2)/2*1.77/1e-3)
-  let k = k + 1
+* step=0 runs code-1, step=1 runs code
+foreach step 0 1
+  alterparam step=$step
+  reset
+  tran 1p 6.06n 0 10p
+  linearize
+  let ph = 2*pi*990e6*time
+  let ic = i(vcoil)
+  let p = vector(2)
+  let k = 0
+  while k < 2
+    let a = (4 + k)*1010
+    let b = a + 1009
+    let c = 2*mean(ic[a,b]*cos(ph[a,b]))
+    let s = 2*mean(ic[a,b]*sin(ph[a,b]))
+    let p[k] = 10*log10((c^2 + s^2)/2*1.77/1e-3)
+    let k = k + 1
+  end
+  let last = p[1]
+  let settle = abs(p[1] - p[0])
+  set run$step = "$curplot"
 end
-let low_dbm = p[1]
-let low_settle = abs(p[1] - p[0])
-set low = "$&low_dbm"
-set low_settle = "$&low_settle"
 
-* code
-alterparam step=1
-reset
-tran 1p 6.06n 0 10p
-linearize
-let ph = 2*pi*990e6*time
-let ic = i(vcoil)
-let p = vector(2)
-let k = 0
-while k < 2
-  let a = (4 + k)*1010
-  let b = a + 1009
-  let c = 2*mean(ic[a,b]*cos(ph[a,b]))
-  let s = 2*mean(ic[a,b]*sin(ph[a,b]))
-  let p[k] = 10*log10((c^2 + s^2)/2*1.77/1e-3)
-  let k = k + 1
-end
-let high_dbm = p[1]
-let step_db = high_dbm - $low
-let settle_db = max(abs(p[1] - p[0]), $low_settle)
+let low_dbm = {$run0}.last
+let high_dbm = {$run1}.last
+let step_db = high_dbm - low_dbm
+let settle_db = max({$run0}.settle, {$run1}.settle)
 echo "step_db = $&step_db"
 echo "settle_db = $&settle_db"
-echo "low_dbm = $low"
+echo "low_dbm = $&low_dbm"
 echo "high_dbm = $&high_dbm"
 .endc
 .end
