@@ -66,7 +66,7 @@ sky130_fd_sc_hd__buf_8, which is what the benches drive the pins with.
 ## Results
 
 Every figure below comes from the run of `.ci/run` on a clean clone of
-commit 86ce6d6, whose circuits, benches and configurations this commit keeps.
+commit fbbb736, whose circuits, benches and configurations this commit keeps.
 The benches simulate pa_array from the extraction of the drawn array
 (doc/layout.rst, section Extracted view for the benches), with pa_clkgen and
 pa_bias as schematics and the wiring resistance lumped in pa_core. The
@@ -175,20 +175,21 @@ array, and its planted fault) and on signoff/libwptdrive.toml (every
 specification row). `make` alone runs the full-code power bench at typical.
 `make misuse` runs the mode-change benches at typical, outside CI.
 
-The last whole run of `.ci/run`, on a clean clone of commit 86ce6d6 with an
-empty HOME, took 27 minutes on 8 cores and 126.2 CPU minutes (123.4 user, 2.9
-system), against the ceiling of 150. Of the benches, the steps bench (23 codes,
-each two runs of 6 periods) took 37 minutes, the harmonic bench (16 samples of
-two 6-period runs) 24, the trim 18, the power bench 13, the clkgen bench 5, the
-gate_gap bench 4 and the off bench 3, summed over their runs, which are
-single-threaded. The steps bench took 57 minutes in the run of commit 6779db4
-(158.6 CPU minutes in all), when it ran 20 periods a code with a step within
-the run; the other benches took the same time in both runs. The drawn array's
-checks (DRC in both decks, LVS, extraction, the phase-load rows and the layout
-fault) and `make extract` take most of the rest. The whole circuit costs about
-8 CPU seconds per simulated period in the steps bench and 12 s in the power
-bench, each run's operating point included. A 16-period
-power run costs the same on the extracted array as on the schematic.
+The last whole run of `.ci/run`, on a clean clone of commit fbbb736 with an
+empty HOME, took 28 minutes on 8 cores and 127.3 CPU minutes (124.6 user, 2.8
+system), against the ceiling of 150 (126.2 for the same benches in the run of
+commit 86ce6d6). Of the benches, the steps bench (23 codes, each two runs of 6
+periods) took 36 minutes, the harmonic bench (16 samples of two 6-period runs)
+22, the trim 19, the power bench 13, the clkgen bench 6, the gate_gap bench 4
+and the off bench 4, summed over their runs, which are single-threaded. The
+steps bench took 57 minutes in the run of commit 6779db4 (158.6 CPU minutes in
+all), when it ran 20 periods a code with a step within the run; the other
+benches took about the same time in both runs. The drawn array's checks (DRC in
+both decks, LVS, extraction, the phase-load rows and the layout fault) and `make
+extract` take most of the rest. The whole circuit costs about 8 CPU seconds per
+simulated period in the steps bench and 12 s in the power bench, each run's
+operating point included. A 16-period power run costs the same on the extracted
+array as on the schematic.
 
 ## Documents
 
