@@ -74,12 +74,15 @@ First review
        coil rings.
      - Breaks the pad rule in a mode change
      - Ramp down by one step at a time; host waits for settled before rst_n.
-     - Logic bench checks the ramp down. The misuse bench is not run yet.
+     - Logic bench checks the ramp down. The misuse_reset bench (outside
+       CI, ``make misuse``) gives pads of -1.05 V to 2.17 V and 24.3 mA of
+       diode conduction (tt, extracted, commit ba43f03).
    * - 9
      - Code 31, CLK stopped for 1 us and restarted.
      - Breaks the pad rule
      - CLK is stopped only at code 0.
-     - Not run yet (misuse bench not built).
+     - The misuse_restart bench (outside CI): -0.96 V to 2.83 V and 4.6 mA
+       (tt, extracted, commit ba43f03).
 
 Second review
 -------------
@@ -100,7 +103,8 @@ Second review
      - The host keeps rst_n asserted, or the code at 0, until CLK runs
        steadily. This is the first rule of the start-up sequence in the
        README.
-     - Not run yet: the start-up sequence bench is listed in signoff/pending.
+     - The startup bench (outside CI): -0.96 V to 2.84 V and 4.3 mA when
+       the rule is broken (tt, extracted, commit ba43f03).
    * - 2
      - settled stays high from the old code when the host samples it right
        after a code write.

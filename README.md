@@ -132,27 +132,27 @@ The host must follow this sequence, because the slices hold charge that only
 the bias restores, with a time constant of about 150 ns:
 
 1. Power up with rst_n asserted (or the code at 0), and keep it so until CLK
-   runs steadily. A cell enabled before CLK starts steps its pad 0.9 V past
+   runs steadily. A cell enabled before CLK starts steps its pad 1.0 V past
    the rail at the first edge.
 2. Release rst_n and write the code. pa_ctrl ramps one step every 32 clk
    cycles, which is 1 µs at its maximum clk of 32 MHz.
 3. Before asserting rst_n or stopping CLK, write code 0 and wait for
    settled. settled is low in the same cycle as a code write.
 
-The mode-change benches (`make misuse` on the circuits of commit 71bc6a0,
-outside CI, tt, schematic) show what happens when the sequence is broken.
-Each starts from a steady state and watches the pads for ten periods after
-the event. Diode conduction is the
-ESD diode current averaged over a period, which cancels the junctions'
-displacement current. After 1 µs of stopped CLK the bias has brought both
-pads back to 0.90 V, so the restart looks like a start with the code applied
-before CLK.
+The mode-change benches (`make misuse` on commit ba43f03, outside CI, tt,
+extracted array) show what happens when the sequence is broken. Each starts
+from a steady state and watches the pads for ten periods after the event.
+Diode conduction is the ESD diode current averaged over a period, which
+cancels the junctions' displacement current. After 1 µs of stopped CLK the
+bias has brought the pads back to 0.896 V and 0.904 V, so the restart looks
+like a start with the code applied before CLK. The three runs took 46 CPU
+minutes, most of it the restart's microsecond of stopped clock.
 
 | Case | Bench | Pad range | Past the rail | Diode conduction, worst period |
 |---|---|---|---|---|
-| rst_n asserted at full code (all enables fall at once) | misuse_reset | -1.06 V to 2.13 V | 1.05 V below VSS | 22.3 mA |
-| Full code applied before CLK runs, then CLK starts | startup | -1.04 V to 2.93 V | 1.07 V above VDD | 4.0 mA |
-| CLK stopped for 1 µs at full code and restarted | misuse_restart | -1.04 V to 2.93 V | 1.07 V above VDD | 3.8 mA |
+| rst_n asserted at full code (all enables fall at once) | misuse_reset | -1.05 V to 2.17 V | 1.07 V below VSS | 24.3 mA |
+| Full code applied before CLK runs, then CLK starts | startup | -0.96 V to 2.84 V | 1.02 V above VDD | 4.3 mA |
+| CLK stopped for 1 µs at full code and restarted | misuse_restart | -0.96 V to 2.83 V | 1.02 V above VDD | 4.6 mA |
 
 ## Sign-off
 
