@@ -118,7 +118,10 @@ amount at neighbouring codes. The step from code 8 to code 9
 reads 1.035 dB in the sixth period and 1.026 dB in the fourteenth, so the
 difference holds within 0.01 dB long before either run has settled, against
 a least step of 0.28 dB and a row of 0.05 dB. The steps bench's settle_db is
-therefore the settling of its two runs, and not of the step.
+therefore the settling of its two runs, and not of the step. As a hand check,
+a bridge whose amplitude follows n/31 gives steps of 20 log10(n/(n-1)), which
+is 0.285 dB at code 31 and 1.023 dB at code 9, against 0.285 dB and 1.035 dB
+in the .ci/run of commit fbbb736.
 A start at a zero of the coil current, as first planned, cannot set the Ca
 voltage, because the operating point shorts the coil inductance
 ("Design review", first table).
