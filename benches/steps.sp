@@ -3,9 +3,9 @@ steps: coil power at code-1 and at code, each run from its own steady start
 .param code=31
 
 * Two runs of six periods, at code-1 and at code. The rise is the difference of their
-* coil power in the sixth period. Both runs carry the same start transient (about 0.1 dB
-* over the first ten periods, alike at every code), which cancels in the difference to
-* within 0.01 dB.
+* coil power in the sixth period. Both runs carry nearly the same start transient (a dip
+* of 0.1 dB to 0.2 dB that is gone by the twelfth period), which cancels in the
+* difference: 1.035 dB here against 1.026 dB between 14-period runs, code 8 to 9.
 .control
 set num_threads=1
 save i(vcoil)
