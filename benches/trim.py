@@ -3,7 +3,6 @@
 wptdrive.trim asks for and prints the power at the code it picks."""
 import os
 import pathlib
-import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -15,12 +14,10 @@ from wptdrive.trim import trim  # noqa: E402
 SETTLE_LIMIT_DB = 0.01
 
 
-def power_deck(code, header, netlist):
-    provided = spicerun.subcircuits(pathlib.Path(netlist).read_text())
-    body = spicerun.inline("benches/power.sp", ROOT, provided).splitlines()
-    title, rest = body[0], body[1:]
-    rest = [f".param code={code}" if re.match(r"^\.param code=", line) else line for line in rest]
-    return "\n".join([f"trim run at code {code}: " + title, f'.include "{header}"', f'.include "{netlist}"', *rest]) + "\n"
+def power_deck(code, folder, header, netlist):
+    return spicerun.deck_for_netlist("benches/power.sp", ROOT, folder, header, netlist,
+                                     name=f"trim_code{code}.sp", params={"code": code},
+                                     title=f"trim run at code {code}: ")
 
 
 def main():
@@ -31,8 +28,7 @@ def main():
 
     def measure(code):
         nonlocal worst_settle
-        deck = folder / f"trim_code{code}.sp"
-        deck.write_text(power_deck(code, header, netlist))
+        deck = power_deck(code, folder, header, netlist)
         figures = spicerun.run_deck(deck, folder)
         spicerun.require(figures, ["coil_dbm", "settle_db"])
         worst_settle = max(worst_settle, figures["settle_db"])

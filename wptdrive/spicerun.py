@@ -58,6 +58,23 @@ def inline(path, root, provided=()):
     return "\n".join(lines)
 
 
+def deck_for_netlist(source, root, folder, header, netlist, name=None, params=None, title=None):
+    """Write `source` into `folder` as a deck that includes signoff's header and cell netlist,
+    with the project's own includes written out and the named .param lines replaced."""
+    params = params or {}
+    provided = subcircuits(Path(netlist).read_text())
+    body = inline(source, root, provided).splitlines()
+    lines = [(title or "") + body[0], f'.include "{header}"', f'.include "{netlist}"']
+    for line in body[1:]:
+        match = re.match(r"^\.param (\w+)=", line)
+        if match and match[1] in params:
+            line = f".param {match[1]}={params[match[1]]}"
+        lines.append(line)
+    deck = Path(folder) / (name or Path(source).name)
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
 def parse_figures(text):
     """Return {name: value} for every `name = value` line, last one winning.
 
