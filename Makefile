@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIG = signoff/libwptdrive.toml
 
-.PHONY: all power test logic check steady clean layout extract layout-png misuse rextract
+.PHONY: all power test logic flow check steady clean layout extract layout-png misuse rextract
 
 # full-code power at typical, schematic
 all: power
@@ -17,6 +17,10 @@ test:
 
 logic:
 	$(PYTHON) benches/logic.py
+
+# pa_ctrl through OpenROAD-flow-scripts ($FLOW_HOME) into build/flow
+flow:
+	$(PYTHON) benches/flow.py
 
 # regenerate the steady-start block of the bench harness
 steady:
