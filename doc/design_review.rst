@@ -125,8 +125,10 @@ Second review
      - Pads clamp with a fast host clock
      - pa_ctrl steps once every STEP_CYCLES = 32 clk cycles, and clk is
        32 MHz at most.
-     - tb/pa_ctrl_tb.sv checks the step spacing. The flow constraint is not
-       built yet.
+     - tb/pa_ctrl_tb.sv checks the step spacing. flow/pa_ctrl.sdc times
+       pa_ctrl at 32 MHz (rows slack_slow and slack_fast), and
+       tests/test_clock_agreement.py checks that the SDC, the testbench and
+       the README agree on the clock and the step.
    * - 5
      - Pad clamping is worst at high supply and hot, which no corner covers.
      - Diodes may conduct every cycle

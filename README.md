@@ -74,6 +74,8 @@ harmonic bench alone runs the schematic array, because it judges mismatch
 samples. signoff's table calls every run "on the schematic", since two of the
 blocks are schematics. Corners: tt (1.8 V, 27 °C), ss (1.62 V, 85 °C, high R
 and C), ff (1.98 V, -40 °C, low R and C).
+The flow rows alone come from their own run of the flow bench, which the
+commit above did not have yet.
 
 | Row | View | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
@@ -87,7 +89,7 @@ and C), ff (1.98 V, -40 °C, low R and C).
 | second_harmonic (harmonic bench, 16 samples) | schematic | ≤ -26 dBc | -22.37 dBc worst, -27.34 dBc best, 13 of 16 over | | | pending |
 | logic_bench, logic_reset (Icarus) | RTL | 0 | 0, 0 | | | met |
 | model_code_steps, model_agreement | | | | | | pending: model not built |
-| flow_violations, slack_slow, slack_fast | | | | | | pending: flow not built |
+| flow_violations, slack_slow, slack_fast (flow command, `signoff sim` of commit 1baaa0e, doc/flow.rst) | routed layout | 0, ≥ 0 ns | 0 violations, 0.181 ns at the slow Liberty corner, 0.259 ns at the fast one | | | met |
 | clkgen_duty_skew (own row, clkgen bench) | schematic | ≤ 2 ps | 1.23 ps | 0.19 ps | 0.08 ps | met |
 | clkgen_skew_cold, clkgen_skew_hot_low (own rows, clkgen bench at the crossings) | schematic | ≤ 2 ps | | 19.6 ps (-40 °C) | 11.6 ps (1.62 V, 85 °C) | pending |
 | gate_overlap (own row, gate_gap bench) | extracted | ≥ 0 ps | -47 ps | no value | -52 ps | pending |
@@ -162,7 +164,8 @@ a run whose last line is SIGNOFF PASS is signed off. Until then its last line
 is SIGNOFF OPEN, and everything that is not met or not built yet stands in
 signoff/pending with a plain reason.
 
-Set-up, from a clone, on a machine with `signoff` and Magic installed:
+Set-up, from a clone, on a machine with `signoff`, Magic and
+OpenROAD-flow-scripts (in $FLOW_HOME) installed:
 
     python3 -m pip install pytest==9.2.0 numpy==2.4.6
     make check
@@ -174,11 +177,13 @@ where they are missing, installs the pip packages and runs `make check`.
 array, and its planted fault) and on signoff/libwptdrive.toml (every
 specification row). `make` alone runs the full-code power bench at typical.
 `make misuse` runs the mode-change benches at typical, outside CI.
+`make flow` runs pa_ctrl through OpenROAD-flow-scripts into build/flow.
 
 The last whole run of `.ci/run`, on a clean clone of commit fbbb736 with an
 empty HOME, took 28 minutes on 8 cores and 127.3 CPU minutes (124.6 user, 2.8
 system), against the ceiling of 150 (126.2 for the same benches in the run of
-commit 86ce6d6). Of the benches, the steps bench (23 codes, each two runs of 6
+commit 86ce6d6). The flow bench, added since, takes 1.7 CPU minutes
+more (doc/flow.rst). Of the benches, the steps bench (23 codes, each two runs of 6
 periods) took 36 minutes, the harmonic bench (16 samples of two 6-period runs)
 22, the trim 19, the power bench 13, the clkgen bench 6, the gate_gap bench 4
 and the off bench 4, summed over their runs, which are single-threaded. The
@@ -197,6 +202,7 @@ array as on the schematic.
 - doc/benches.rst: the bench harness and the steady start
 - doc/clkgen.rst: the clock generator
 - doc/layout.rst: the drawn array, its checks and its wiring resistance
+- doc/flow.rst: the control logic through the stock flow
 - doc/crossings.rst: the crossings of the supply and temperature ranges, run once outside CI
 - doc/design_review.rst: the review of the plan and what covers each case
 - doc/failures/: design failures met, with cause and fix
