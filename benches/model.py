@@ -34,10 +34,19 @@ def main():
         "code16_dbm": model.predict(params, 16).coil_dbm,
         # from .noise at the split's threshold and the edge slope: an estimate
         "jitter_estimate_ps": params.jitter_ps,
+        "gate_pf": params.gate_pf,
+        "overlap_mw": params.overlap_mw,
         "h2_dbc": h2,
         "h2_duty_pct": duty * 100,
     }
     figures.update(printed)
+
+    # the curve against code, for the datasheet's plots
+    with open(folder / "model_curve.csv", "w") as out:
+        out.write("code,coil_dbm,supply_mw,efficiency_pct\n")
+        for code in range(1, model.CELLS + 1):
+            point = model.predict(params, code)
+            out.write(f"{code},{point.coil_dbm:.4f},{point.supply_mw:.2f},{point.efficiency_pct:.2f}\n")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -15,24 +15,35 @@ save v(drop_bottom) v(drop_top)
 save v(xcore.xarray.x0.swa) v(xcore.xarray.x0.swb) v(xcore.xarray.x30.swa) v(xcore.xarray.x30.swb)
 tran 1p 16.16n 0 10p
 
-* switch-node edges in the last period, cell 0 leg A
+* switch-node edges in the last two periods, cell 0 leg A, each target after its own trigger
 let vd = v(brd)[0]
 let lo = 0.2*vd
 let hi = 0.8*vd
 set lo = "$&lo"
 set hi = "$&hi"
-meas tran sw_rise_ps trig v(xcore.xarray.x0.swa) val=$lo rise=1 td=15.15n targ v(xcore.xarray.x0.swa) val=$hi rise=1 td=15.15n
-meas tran sw_fall_ps trig v(xcore.xarray.x0.swa) val=$hi fall=1 td=15.15n targ v(xcore.xarray.x0.swa) val=$lo fall=1 td=15.15n
-let sw_rise_ps = sw_rise_ps*1e12
+let rise_lo = -1
+let rise_hi = -1
+let fall_hi = -1
+let fall_lo = -1
+let from = time[length(time) - 1] - 2*1010p
+meas tran rise_lo when v(xcore.xarray.x0.swa)=$lo rise=1 td=$&from > /dev/null
+meas tran rise_hi when v(xcore.xarray.x0.swa)=$hi rise=1 td=$&rise_lo > /dev/null
+meas tran fall_hi when v(xcore.xarray.x0.swa)=$hi fall=1 td=$&from > /dev/null
+meas tran fall_lo when v(xcore.xarray.x0.swa)=$lo fall=1 td=$&fall_hi > /dev/null
+if (rise_lo < 0) | (rise_hi < rise_lo) | (fall_hi < 0) | (fall_lo < fall_hi)
+  echo "Error: no whole switch-node edge in the last two periods"
+  quit 1
+end
+let sw_rise_ps = (rise_hi - rise_lo)*1e12
+let sw_fall_ps = (fall_lo - fall_hi)*1e12
 set sw_rise_ps = "$&sw_rise_ps"
+set sw_fall_ps = "$&sw_fall_ps"
 let mid = 0.5*vd
 set mid = "$&mid"
 * from 500 ps, since at ss the start current lifts the held switch node near mid-rail
 meas tran first_edge trig at=0 targ v(xcore.xarray.x0.swa) val=$mid rise=1 td=500p
 let first_edge_ps = first_edge*1e12
 set first_edge_ps = "$&first_edge_ps"
-let sw_fall_ps = sw_fall_ps*1e12
-set sw_fall_ps = "$&sw_fall_ps"
 
 linearize
 let vd = v(brd)[0]

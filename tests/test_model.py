@@ -14,7 +14,7 @@ def flat_params(**changes):
         vdd=1.8, drop_v=np.array([0.01, 0.2]),
         ron_n_cell=np.array([0.4, 0.4]) * 31, ron_p_cell=np.array([0.7, 0.7]) * 31,
         slice_pf=24.0 / 31 * 2, node_pf=0.2, switch_edge_ps=1e-6, wire_ohm=0.0,
-        driver_mw=120.0, clkgen_mw=16.0, edge_mw=40.0,
+        gate_pf=1.2, clkgen_mw=16.0, overlap_mw=10.0,
         switch_skew_ps={0.495: -20.0, 0.505: -3.0}, jitter_ps=0.0)
     values.update(changes)
     return model.BlockParameters(**values).check()
@@ -87,9 +87,11 @@ def test_shared_charge_known_answer():
 def test_supply_power_adds_its_terms():
     params = flat_params()
     full = model.predict(params, 31)
-    assert full.driver_mw == pytest.approx(16.0 + 120.0)
+    # 31 cells of 1.2 pF at 1.8 V and 990 MHz: 119.3 mW, and the clock generator
+    assert full.driver_mw == pytest.approx(16.0 + 119.3, abs=0.1)
     assert full.supply_mw == pytest.approx(full.bridge_mw + full.driver_mw)
-    assert full.bridge_mw > full.coil_mw + 40.0
+    # 62 switch nodes of 0.2 pF: 39.7 mW, and the overlap
+    assert full.bridge_mw > full.coil_mw + 39.7 + 10.0
     assert full.efficiency_pct == pytest.approx(100 * full.coil_mw / full.supply_mw)
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from wptdrive import spicerun
-from wptdrive.model import BlockParameters, ModelError
+from wptdrive.model import CELLS, BlockParameters, ModelError, charge_mw
 
 ROOT = Path(__file__).resolve().parents[1]
 DUTIES = (0.495, 0.505)
@@ -93,7 +93,8 @@ def run(folder, header, netlist, vdd, duties=DUTIES):
         slice_pf=printed["slice_pf"], node_pf=printed["node_pf"],
         switch_edge_ps=mean["switch_edge_ps"],
         wire_ohm=wire_ohm((ROOT / "circuits/pa_core.spice").read_text()),
-        driver_mw=mean["driver_mw"], clkgen_mw=mean["clkgen_mw"], edge_mw=mean["bridge_mw"],
+        gate_pf=mean["driver_mw"] / CELLS / charge_mw(1.0, vdd), clkgen_mw=mean["clkgen_mw"],
+        overlap_mw=max(0.0, mean["bridge_mw"] - 2 * CELLS * charge_mw(printed["node_pf"], vdd)),
         switch_skew_ps={duty: drive[duty]["switch_skew_ps"] for duty in duties},
         jitter_ps=STAGES ** 0.5 * max(printed["jitter_ps_inv_out"], printed["jitter_ps_pass_mid"]))
     for duty in duties:

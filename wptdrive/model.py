@@ -31,20 +31,20 @@ class BlockParameters:
     node_pf: float
     switch_edge_ps: float
     wire_ohm: float
-    driver_mw: float
+    gate_pf: float
     clkgen_mw: float
-    edge_mw: float
+    overlap_mw: float
     switch_skew_ps: Dict[float, float] = field(default_factory=dict)
     jitter_ps: float = 0.0
 
     def check(self):
         scalars = {name: getattr(self, name) for name in
                    ("vdd", "slice_pf", "node_pf", "switch_edge_ps", "wire_ohm",
-                    "driver_mw", "clkgen_mw", "edge_mw", "jitter_ps")}
+                    "gate_pf", "clkgen_mw", "overlap_mw", "jitter_ps")}
         for name, value in scalars.items():
             if not (isinstance(value, (int, float)) and math.isfinite(value)):
                 raise ModelError(f"{name} is not a finite number: {value!r}")
-            if value < 0 or (value == 0 and name not in ("jitter_ps", "wire_ohm")):
+            if value < 0 or (value == 0 and name not in ("jitter_ps", "wire_ohm", "overlap_mw")):
                 raise ModelError(f"{name} must be positive, got {value}")
         tables = (self.drop_v, self.ron_n_cell, self.ron_p_cell)
         if len({len(table) for table in tables}) != 1 or len(self.drop_v) < 2:
@@ -103,11 +103,16 @@ def second_harmonic_dbc(skew_ps):
     return 20 * math.log10(ratio) if ratio > 0 else -math.inf
 
 
+def charge_mw(capacitance_pf, vdd):
+    """Power of a capacitance charged to vdd and discharged once a period."""
+    return capacitance_pf * 1e-12 * vdd ** 2 * F0 * 1e3
+
+
 def shared_charge_mw(code, slice_pf, vdd):
     """Charge passed between switching and held slices: at each edge the switching group of
     n slices and the held group of 31 - n meet in series, n(31 - n)/31 slices' worth, twice a
     period and on both sides."""
-    return 2 * code * (CELLS - code) / CELLS * slice_pf * 1e-12 * vdd ** 2 * F0 * 1e3
+    return 2 * charge_mw(code * (CELLS - code) / CELLS * slice_pf, vdd)
 
 
 def network_for(params, rs):
@@ -145,11 +150,14 @@ def predict(params, code, skew_ps=0.0):
         network_mw += weight ** 2 / 2 * net.response_current(k * F0).real * 1e3
 
     shared_mw = shared_charge_mw(code, params.slice_pf, params.vdd)
-    # switch-node charge and overlap, from the unloaded block run; an upper bound, because
-    # the load current swings the switch nodes during the dead time
-    edges_mw = params.edge_mw * code / CELLS
-    bridge_mw = network_mw + shared_mw + edges_mw
-    driver_mw = params.clkgen_mw + params.driver_mw * code / CELLS
+    # Two switch nodes a cell, charged hard, and the legs' overlap from the unloaded drive
+    # run. Both are upper bounds, because the load current swings the switch nodes during
+    # the dead time.
+    nodes_mw = 2 * code * charge_mw(params.node_pf, params.vdd)
+    overlap_mw = params.overlap_mw * code / CELLS
+    bridge_mw = network_mw + shared_mw + nodes_mw + overlap_mw
+    # the drivers' switched capacitance, switch gates included, and the clock generator
+    driver_mw = params.clkgen_mw + code * charge_mw(params.gate_pf, params.vdd)
     supply_mw = bridge_mw + driver_mw
     return Prediction(code=code, ron_n_ohm=ron_n_cell / CELLS, ron_p_ohm=ron_p_cell / CELLS,
                       source_ohm=rs, coil_dbm=10 * math.log10(coil_mw), coil_mw=coil_mw,
