@@ -47,9 +47,12 @@ First review
      - tt, code 8: disabled cells keep their nfet on, so Rs falls and power
        sits 0.16 dB to 0.26 dB above the fixed-Rs law.
      - Eats half the margin of model_agreement
-     - Rs(n) per code in the trim's prediction and in the bench start.
-     - Not run yet for the model (the model is not built). The trim's tests
-       use the per-code correction.
+     - Rs(n) per code in the trim's prediction, in the bench start and in
+       the behavioural model (doc/model.rst).
+     - Row model_agreement at codes 8, 16 and 31 (agree bench), and a model
+       test with a known Rs(n) at codes 8 and 31 (tests/test_model.py). The
+       model reads 0.46 dB high at code 8 against 0.26 dB at code 31, because
+       the switch-node edges slow at low codes, which Rs(n) does not hold.
    * - 5
      - Any bench: forcing switch nodes to mid-rail shorts the bridge through
        the operating point.
