@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIG = signoff/libwptdrive.toml
 
-.PHONY: all power test logic check steady clean layout extract layout-png misuse rextract
+.PHONY: all power test logic check steady clean layout extract layout-png misuse rextract datasheet-runs datasheet-plots
 
 # full-code power at typical, schematic
 all: power
@@ -29,6 +29,15 @@ check: test extract
 # mode-change benches at typical, outside CI, for the datasheet
 misuse:
 	$(SIGNOFF) sim benches/outside.toml misuse_reset misuse_restart startup --corner tt
+
+# power sweeps for the datasheet on the extracted array, outside CI (about 150 CPU minutes),
+# into doc/datasheet_runs.csv, and their plots
+datasheet-runs: extract
+	$(PYTHON) scripts/datasheet_runs.py --run
+	$(PYTHON) scripts/datasheet_plots.py
+
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py
 
 clean:
 	rm -rf build

@@ -1,6 +1,10 @@
 power: coil power, efficiency and supply power at full code
 .include benches/harness.inc
 .param code=31
+.param periods=16
+.csparam rcoil={rcoil}
+.csparam tran_stop={periods*tperiod}
+.csparam last_start={(periods - 1)*tperiod}
 
 * kit pad diodes at 1 mA, for the diode drop at the corner's temperature
 IDROPB 0 drop_bottom 1m
@@ -13,7 +17,9 @@ set num_threads=1
 save i(vcoil) i(vbrd) i(vsvdd) i(vsvddd) v(brd) v(outp) v(outn) v(vddp) v(vssp) v(vdddp) i(vdnp) i(vdpp) i(vdnn) i(vdpn)
 save v(drop_bottom) v(drop_top)
 save v(xcore.xarray.x0.swa) v(xcore.xarray.x0.swb) v(xcore.xarray.x30.swa) v(xcore.xarray.x30.swb)
-tran 1p 16.16n 0 10p
+set tran_stop = "$&tran_stop"
+set last_start = "$&last_start"
+tran 1p $tran_stop 0 10p
 
 * switch-node edges in the last period, cell 0 leg A
 let vd = v(brd)[0]
@@ -21,8 +27,8 @@ let lo = 0.2*vd
 let hi = 0.8*vd
 set lo = "$&lo"
 set hi = "$&hi"
-meas tran sw_rise_ps trig v(xcore.xarray.x0.swa) val=$lo rise=1 td=15.15n targ v(xcore.xarray.x0.swa) val=$hi rise=1 td=15.15n
-meas tran sw_fall_ps trig v(xcore.xarray.x0.swa) val=$hi fall=1 td=15.15n targ v(xcore.xarray.x0.swa) val=$lo fall=1 td=15.15n
+meas tran sw_rise_ps trig v(xcore.xarray.x0.swa) val=$lo rise=1 td=$last_start targ v(xcore.xarray.x0.swa) val=$hi rise=1 td=$last_start
+meas tran sw_fall_ps trig v(xcore.xarray.x0.swa) val=$hi fall=1 td=$last_start targ v(xcore.xarray.x0.swa) val=$lo fall=1 td=$last_start
 let sw_rise_ps = sw_rise_ps*1e12
 set sw_rise_ps = "$&sw_rise_ps"
 let mid = 0.5*vd
@@ -51,8 +57,8 @@ let c_prev = 2*mean(ic[a0,b0]*cos(ph[a0,b0]))
 let s_prev = 2*mean(ic[a0,b0]*sin(ph[a0,b0]))
 let c_last = 2*mean(ic[a1,b1]*cos(ph[a1,b1]))
 let s_last = 2*mean(ic[a1,b1]*sin(ph[a1,b1]))
-let p_prev = (c_prev^2 + s_prev^2)/2*1.77
-let p_last = (c_last^2 + s_last^2)/2*1.77
+let p_prev = (c_prev^2 + s_prev^2)/2*rcoil
+let p_last = (c_last^2 + s_last^2)/2*rcoil
 let coil_dbm = 10*log10(p_last/1e-3)
 let settle_db = abs(coil_dbm - 10*log10(p_prev/1e-3))
 
@@ -91,9 +97,9 @@ let pad_margin_v = min(vd/2 + drop_top_v - half_swing, vd/2 + drop_bottom_v - ha
 * pad mean drift per period, from period 4 to the last, the worse pad
 let m0 = 3*n
 let m1 = 4*n - 1
-let periods = (a1 - m0)/n
-let drift_p = (mean(v(outp)[a1,b1]) - mean(v(outp)[m0,m1]))/periods
-let drift_n = (mean(v(outn)[a1,b1]) - mean(v(outn)[m0,m1]))/periods
+let drift_periods = (a1 - m0)/n
+let drift_p = (mean(v(outp)[a1,b1]) - mean(v(outp)[m0,m1]))/drift_periods
+let drift_n = (mean(v(outn)[a1,b1]) - mean(v(outn)[m0,m1]))/drift_periods
 let worse_p = abs(drift_p) gt abs(drift_n)
 let pad_drift_mv = (worse_p*drift_p + (1 - worse_p)*drift_n)*1e3
 let pad_mean_v = (mean(v(outp)[a1,b1]) + mean(v(outn)[a1,b1]))/2

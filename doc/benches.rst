@@ -20,6 +20,8 @@ are:
 * two bondwires an output (0.7 nH and 0.06 ohm together),
 * the L-match with Q 500 (Cb 25.8 pF with 12.5 mohm, Ca 3.08 pF with
   0.104 ohm) and the coil (1.77 ohm and 9.3 nH), its current sensed by VCOIL.
+  The coil's resistance and inductance are the parameters ``rcoil`` and
+  ``lcoil``, for runs at other loads.
 
 The ESD diodes are bench parts. They use the kit's pw2nd_05v5 and pd2nw_05v5
 cards (benches/esd.inc) with one change: the kit's series resistance, which
@@ -30,7 +32,7 @@ the corner factors and the temperature terms are the kit's, and the pad bench
 prints how closely the two agree.
 
 Coil power is the fundamental of the coil current over one whole period,
-taken from a 1 ps resampling of the run, times 1.77 ohm. Supply power is the
+taken from a 1 ps resampling of the run, times ``rcoil``. Supply power is the
 mean power from the board supply over the same period, so it includes the
 bias divider and the bondwire losses.
 
@@ -148,6 +150,11 @@ gate_gap   6.4          gap_min_ps, phase and enable edges; CLK at the
                         pin, EN30 from a buf_8, each enable window
                         900 ps from the buffer's input edge
 =========  ===========  =============================================
+
+The power bench's length is the parameter ``periods`` (16 unless set), which
+the datasheet sweeps raise with ``--at``. Only the power bench takes the coil
+power from ``rcoil``. The off and steps benches still multiply by 1.77 ohm,
+so they hold at the nominal coil alone.
 
 Pads
 ----
