@@ -29,8 +29,8 @@ SWEEPS = {
 FIGURES = [
     "coil_dbm", "settle_db", "supply_mw", "efficiency_pct", "bridge_mw", "driver_mw",
     "pad_max_v", "pad_min_v", "pad_margin_v", "pad_half_swing_v", "pad_mean_v", "pad_drift_mv",
-    "slice_max_v", "vds_max_v", "diode_ma", "supply_excursion_mv", "sw_rise_ps", "sw_fall_ps",
-    "first_edge_ps", "drop_top_v", "drop_bottom_v",
+    "slice_max_v", "vds_max_v", "diode_ma", "supply_excursion_mv", "first_edge_ps", "drop_top_v",
+    "drop_bottom_v",
 ]
 COLUMNS = ["sweep", "run", "process", "vdd", "temp", "code", "periods", "rcoil", "lcoil_nh"] + FIGURES
 
