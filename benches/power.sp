@@ -2,6 +2,8 @@ power: coil power, efficiency and supply power at full code
 .include benches/harness.inc
 .param code=31
 .param periods=16
+.param edges=1
+.csparam edges={edges}
 .csparam rcoil={rcoil}
 .csparam tran_stop={periods*tperiod}
 .csparam last_start={(periods - 1)*tperiod}
@@ -22,23 +24,27 @@ set last_start = "$&last_start"
 tran 1p $tran_stop 0 10p
 
 * switch-node edges in the last period, cell 0 leg A
+* edges=0 leaves them out, because below full code the rising edge can fall on the start of
+* the last period, where the window opens, and the measure then fails
 let vd = v(brd)[0]
-let lo = 0.2*vd
-let hi = 0.8*vd
-set lo = "$&lo"
-set hi = "$&hi"
-meas tran sw_rise_ps trig v(xcore.xarray.x0.swa) val=$lo rise=1 td=$last_start targ v(xcore.xarray.x0.swa) val=$hi rise=1 td=$last_start
-meas tran sw_fall_ps trig v(xcore.xarray.x0.swa) val=$hi fall=1 td=$last_start targ v(xcore.xarray.x0.swa) val=$lo fall=1 td=$last_start
-let sw_rise_ps = sw_rise_ps*1e12
-set sw_rise_ps = "$&sw_rise_ps"
+if edges > 0
+  let lo = 0.2*vd
+  let hi = 0.8*vd
+  set lo = "$&lo"
+  set hi = "$&hi"
+  meas tran sw_rise_ps trig v(xcore.xarray.x0.swa) val=$lo rise=1 td=$last_start targ v(xcore.xarray.x0.swa) val=$hi rise=1 td=$last_start
+  meas tran sw_fall_ps trig v(xcore.xarray.x0.swa) val=$hi fall=1 td=$last_start targ v(xcore.xarray.x0.swa) val=$lo fall=1 td=$last_start
+  let sw_rise_ps = sw_rise_ps*1e12
+  set sw_rise_ps = "$&sw_rise_ps"
+  let sw_fall_ps = sw_fall_ps*1e12
+  set sw_fall_ps = "$&sw_fall_ps"
+end
 let mid = 0.5*vd
 set mid = "$&mid"
 * from 500 ps, since at ss the start current lifts the held switch node near mid-rail
 meas tran first_edge trig at=0 targ v(xcore.xarray.x0.swa) val=$mid rise=1 td=500p
 let first_edge_ps = first_edge*1e12
 set first_edge_ps = "$&first_edge_ps"
-let sw_fall_ps = sw_fall_ps*1e12
-set sw_fall_ps = "$&sw_fall_ps"
 
 linearize
 let vd = v(brd)[0]
@@ -119,8 +125,10 @@ echo "pad_max_v = $&pad_max_v"
 echo "pad_min_v = $&pad_min_v"
 echo "slice_max_v = $&slice_max_v"
 echo "vds_max_v = $&vds_max_v"
-echo "sw_rise_ps = $sw_rise_ps"
-echo "sw_fall_ps = $sw_fall_ps"
+if edges > 0
+  echo "sw_rise_ps = $sw_rise_ps"
+  echo "sw_fall_ps = $sw_fall_ps"
+end
 echo "supply_excursion_mv = $&supply_excursion_mv"
 echo "diode_ma = $&diode_ma"
 echo "first_edge_ps = $first_edge_ps"

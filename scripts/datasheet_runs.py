@@ -17,13 +17,13 @@ JOBS = 4
 
 # Every sweep is one signoff sim call; --at takes every combination of its values.
 SWEEPS = {
-    "code": {"corners": ["tt"], "at": {"code": [8, 12, 16, 20, 24, 28, 31], "periods": [24]}},
-    "supply": {"corners": ["tt"], "at": {"vdd": [1.62, 1.8, 1.98], "temp": [-40, 27, 85], "periods": [24]}},
+    "code": {"corners": ["tt"], "at": {"code": [8, 12, 16, 20, 24, 28, 31], "periods": [24], "edges": [0]}},
+    "supply": {"corners": ["tt"], "at": {"vdd": [1.62, 1.8, 1.98], "temp": [-40, 27, 85], "periods": [24], "edges": [0]}},
     "load": {
         "corners": ["ss", "ff"],
-        "at": {"lcoil": ["8.37n", "10.23n"], "rcoil": [1.416, 2.655], "periods": [32]},
+        "at": {"lcoil": ["8.37n", "10.23n"], "rcoil": [1.416, 2.655], "periods": [32], "edges": [0]},
     },
-    "disabled": {"corners": ["ff"], "at": {"code": [16, 30], "periods": [24]}},
+    "disabled": {"corners": ["ff"], "at": {"code": [16, 30], "periods": [24], "edges": [0]}},
 }
 
 FIGURES = [
