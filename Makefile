@@ -30,11 +30,10 @@ check: test extract
 misuse:
 	$(SIGNOFF) sim benches/outside.toml misuse_reset misuse_restart startup --corner tt
 
-# power sweeps for the datasheet on the extracted array, outside CI (about 150 CPU minutes),
-# into doc/datasheet_runs.csv, and their plots
+# power sweeps for the datasheet on the extracted array, outside CI, into doc/datasheet_runs.csv,
+# and their plots; the plots are drawn even when a run failed, and the target then fails
 datasheet-runs: extract
-	$(PYTHON) scripts/datasheet_runs.py --run
-	$(PYTHON) scripts/datasheet_plots.py
+	$(PYTHON) scripts/datasheet_runs.py --run; status=$$?; $(PYTHON) scripts/datasheet_plots.py && exit $$status
 
 datasheet-plots:
 	$(PYTHON) scripts/datasheet_plots.py

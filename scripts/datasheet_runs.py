@@ -23,6 +23,19 @@ SWEEPS = {
         "corners": ["ss", "ff"],
         "at": {"lcoil": ["8.37n", "10.23n"], "rcoil": [1.416, 2.655], "periods": [32], "edges": [0]},
     },
+    # the ratings hold over a narrower inductance range than the first guess of 10%
+    "load_narrow": {
+        "corners": ["ss", "ff"],
+        "at": {"lcoil": ["9.114n", "9.486n"], "rcoil": [1.416, 2.655], "periods": [32], "edges": [0]},
+    },
+    "load_resistance": {
+        "corners": ["ss", "ff"],
+        "at": {"rcoil": [1.416, 2.655], "periods": [32], "edges": [0]},
+    },
+    "load_typical": {
+        "corners": ["tt"],
+        "at": {"lcoil": ["8.37n", "10.23n"], "rcoil": [1.416, 2.655], "periods": [32], "edges": [0]},
+    },
     "disabled": {"corners": ["ff"], "at": {"code": [16, 30], "periods": [24], "edges": [0]}},
 }
 
@@ -32,7 +45,7 @@ FIGURES = [
     "slice_max_v", "vds_max_v", "diode_ma", "supply_excursion_mv", "first_edge_ps", "drop_top_v",
     "drop_bottom_v",
 ]
-COLUMNS = ["sweep", "run", "process", "vdd", "temp", "code", "periods", "rcoil", "lcoil_nh"] + FIGURES
+COLUMNS = ["sweep", "run", "process", "vdd", "temp", "code", "periods", "rcoil", "lcoil_nh", "status"] + FIGURES
 
 # deck defaults, for a run that leaves a parameter alone
 DEFAULTS = {"code": "31", "periods": "16", "rcoil": "1.77", "lcoil": "9.3n"}
@@ -61,11 +74,12 @@ def run_sweep(name):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(command, cwd=ROOT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if result.returncode != 0:
-        sys.exit(f"datasheet runs: {name} failed (exit {result.returncode}): {' '.join(command)}")
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    (folder / "datasheet.txt").write_text(f"commit {commit}\ncpu_s {cpu:.0f}\ncommand {' '.join(command)}\n")
-    print(f"{name}: {cpu / 60:.1f} CPU minutes")
+    (folder / "datasheet.txt").write_text(
+        f"commit {commit}\ncpu_s {cpu:.0f}\nexit {result.returncode}\ncommand {' '.join(command)}\n"
+    )
+    # a sweep with a failed run goes on; the collector marks the run and fails at the end
+    print(f"{name}: {cpu / 60:.1f} CPU minutes, exit {result.returncode}")
 
 
 def deck_settings(deck):
@@ -97,19 +111,24 @@ def read_run(sweep, folder):
     log = (folder / "run.log").read_text()
     figures = dict(re.findall(r"^(\w+) = (\S+)$", log, re.M))
     missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        sys.exit(f"datasheet runs: {folder} lacks {', '.join(missing)}")
+    errors = re.findall(r"^(?:doAnalyses: )?(?:Error|TRAN): *(.*)$", log, re.M)
     row = {
         "sweep": sweep,
         "run": folder.name,
         "process": settings["process"],
-        "vdd": settings["vdd"],
-        "temp": settings["temp"],
-        "code": settings["code"],
-        "periods": settings["periods"],
+        "vdd": f"{float(settings['vdd']):g}",
+        "temp": f"{float(settings['temp']):g}",
+        "code": f"{float(settings['code']):g}",
+        "periods": f"{float(settings['periods']):g}",
         "rcoil": f"{spice_number(settings['rcoil']):g}",
         "lcoil_nh": f"{spice_number(settings['lcoil']) * 1e9:g}",
     }
+    if missing or errors:
+        # the run stays in the CSV, marked, with no figures
+        first = errors[0] if errors else "lacks " + ", ".join(missing)
+        row["status"] = "failed: " + re.sub(r"\s+", " ", first).strip()
+        return row
+    row["status"] = "ok"
     for name in FIGURES:
         float(figures[name])
         row[name] = figures[name]
@@ -131,7 +150,11 @@ def collect():
         runs = sorted(p.parent for p in (folder / "spec" / BENCH).glob("*/run.log"))
         if not runs:
             sys.exit(f"datasheet runs: no runs in {folder}")
-        rows += [read_run(name, run) for run in runs]
+        sweep_rows = [read_run(name, run) for run in runs]
+        sweep_rows.sort(key=lambda r: [r["process"]] + [float(r[k]) for k in ("vdd", "temp", "code", "lcoil_nh", "rcoil")])
+        if fields["exit"] != "0" and all(row["status"] == "ok" for row in sweep_rows):
+            sys.exit(f"datasheet runs: {name} exited {fields['exit']} with no failed run found")
+        rows += sweep_rows
     if len(commits) != 1:
         sys.exit(f"datasheet runs: sweeps come from different commits: {sorted(commits)}")
     commit = commits.pop()
@@ -148,6 +171,10 @@ def collect():
     for name, seconds in cpu.items():
         print(f"{name}: {seconds / 60:.1f} CPU minutes")
     print(f"{len(rows)} runs into {CSV.relative_to(ROOT)}, {total:.1f} CPU minutes")
+    failed = [row for row in rows if row["status"] != "ok"]
+    for row in failed:
+        print(f"failed run {row['sweep']}/{row['run']}: {row['status']}")
+    return not failed
 
 
 def main():
@@ -159,8 +186,8 @@ def main():
     if args.run is not None:
         for name in args.run or SWEEPS:
             run_sweep(name)
-    if not args.no_collect:
-        collect()
+    if not args.no_collect and not collect():
+        sys.exit("datasheet runs: some runs failed; they stand in the CSV without figures")
 
 
 if __name__ == "__main__":

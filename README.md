@@ -174,6 +174,11 @@ where they are missing, installs the pip packages and runs `make check`.
 array, and its planted fault) and on signoff/libwptdrive.toml (every
 specification row). `make` alone runs the full-code power bench at typical.
 `make misuse` runs the mode-change benches at typical, outside CI.
+`make datasheet-runs` runs the power sweeps for the datasheet outside CI
+(code, supply and temperature, coil load, disabled slice) into
+doc/datasheet_runs.csv and draws doc/datasheet_code.png and
+doc/datasheet_supply.png from it (scripts/datasheet_runs.py and
+scripts/datasheet_plots.py, with matplotlib).
 
 The last whole run of `.ci/run`, on a clean clone of commit fbbb736 with an
 empty HOME, took 28 minutes on 8 cores and 127.3 CPU minutes (124.6 user, 2.8
