@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 CONFIG = signoff/libwptdrive.toml
 
-.PHONY: all power test logic flow check steady clean layout extract layout-png misuse rextract
+.PHONY: all power test logic flow check steady clean layout extract layout-png misuse rextract datasheet-runs datasheet-model datasheet-plots
 
 # full-code power at typical, schematic
 all: power
@@ -33,6 +33,18 @@ check: test extract
 # mode-change benches at typical, outside CI, for the datasheet
 misuse:
 	$(SIGNOFF) sim benches/outside.toml misuse_reset misuse_restart startup --corner tt
+
+# power sweeps for the datasheet on the extracted array, outside CI, into doc/datasheet_runs.csv,
+# and their plots; the plots are drawn even when a run failed, and the target then fails
+datasheet-runs: extract
+	$(PYTHON) scripts/datasheet_runs.py --run; status=$$?; $(PYTHON) scripts/datasheet_plots.py && exit $$status
+
+# the model's curves at tt, ss and ff for the datasheet, into doc/datasheet_model.csv
+datasheet-model: extract
+	$(PYTHON) scripts/datasheet_model.py
+
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py
 
 clean:
 	rm -rf build
