@@ -149,10 +149,19 @@ pad        40           one pad's mean drift, kit against bench diodes
 gate_gap   6.4          gap_min_ps, phase and enable edges; CLK at the
                         pin, EN30 from a buf_8, each enable window
                         900 ps from the buffer's input edge
+model      2 x 6        the model's block runs (unloaded drive run at
+                        49.5% and 50.5% CLK duty, plus short switch,
+                        slice and noise runs), then min_step_db and the
+                        model's figures (command, doc/model.rst)
+agree      6 + 16       the block runs with the drive run at 50% alone,
+                        then the power deck at the row's code
 =========  ===========  =============================================
 
 The power bench's length is the parameter ``periods`` (16 unless set), which
-the datasheet sweeps raise with ``--at``. Only the power bench takes the coil
+the datasheet sweeps raise with ``--at``. It measures the switch-node edges of
+cell 0 from the first crossing of 20 % (rising) or 80 % (falling) in the last
+two periods, each target after its own trigger, so the measure holds wherever
+the edges fall at any code. Only the power bench takes the coil
 power from ``rcoil``. The off and steps benches still multiply by 1.77 ohm,
 so they hold at the nominal coil alone.
 

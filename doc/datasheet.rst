@@ -164,12 +164,82 @@ The drawn array (doc/layout.rst).
 Voltages against ratings
 ------------------------
 
-VOLTAGES
+The pad rule holds each output within a kit diode drop (at 1 mA) of the
+rails: VDD/2 plus and minus half of each pad's peak-to-peak swing must stay
+inside. Figures at full code are from the power bench on the extracted array
+(CI); the partial-code figures from the datasheet sweeps (``make
+datasheet-runs`` on commit 0d07b74, extracted, doc/datasheet_runs.csv).
+
+==========================================  ==============  ==============  ==============  ==========
+Figure                                      tt              ss              ff              Rating
+==========================================  ==============  ==============  ==============  ==========
+Pad voltage, lowest and highest             -0.38, 2.19 V   -0.30, 1.92 V   -0.40, 2.42 V
+Kit diode drop at 1 mA, bottom and top      0.722, 0.850 V  0.640, 0.704 V  0.807, 0.979 V
+Pad rule margin                             0.410 V         0.428 V         0.413 V         ≥ 0 V
+Pad ESD diode peak (junction displacement)  9.1 mA          7.1 mA          10.7 mA
+Slice voltage, all cells enabled            0.42 V          0.35 V          0.46 V          5.0 V
+Switch VDS, from the pins                   1.80 V          1.60 V          2.01 V          1.95 V
+==========================================  ==============  ==============  ==============  ==========
+
+At ff and 85 °C the pad rule margin is 0.264 V, the least of the locked
+corners (row pad_margin_hot, CI).
+
+A disabled cell holds its slices on the outputs through its NMOS, so its
+slice carries the output's DC level plus the pad swing. That is the worst
+capacitor voltage. At ff, 1.98 V and -40 °C the disabled slice of cell 30
+reaches 2.30 V at code 30 and 1.67 V at code 16, against a hand estimate of
+the pad's mean plus half its swing of 2.31 V and 1.68 V. At tt it rises with
+the code to 1.82 V at code 28. The kit's MIM model is valid up to 5.0 V
+across a slice (SKY130 PDK documentation, Device Details, MiM capacitors),
+so the worst slice stays at less than half the rating.
+
+In the same ff run at code 30, the disabled cell's switch node is not held at
+ground: it swings from -0.51 V to +0.71 V, because the held NMOS carries the
+slice current of the pad swing. The negative half forward-biases the NMOS
+drain junction by up to 0.5 V. No bench judges this yet.
+
+The kit's 1.8 V transistor models are valid up to 1.95 V across any two
+terminals (SKY130 PDK documentation, Device Details, 1.8V NMOS FET). At ff
+the switches see 2.01 V from drain to source at full code and 2.02 V at
+code 16, so at the top of the supply range the macro runs 0.07 V outside the
+models' validity. At 1.98 V the supply itself is 30 mV above it.
 
 Load range
 ----------
 
-LOADRANGE
+A mid-field link detunes the primary coil as the implant and the body move.
+The bench coil is 1.77 Ω in series with 9.3 nH, behind a fixed L-match, so a
+change of inductance moves the resonance of the whole network. Power runs at
+the ends of each range were made at full code on the extracted array (datasheet
+sweeps, commit 0d07b74, 32 periods a run, doc/datasheet_runs.csv).
+
+The ratings hold over coil inductance from 9.11 nH to 9.30 nH (-2 % to the
+nominal) and coil resistance from 1.42 Ω to 2.66 Ω (-20 % to +50 %):
+
+==================  =========  =========  ===========  ==========  =========
+Corner, L, R        Coil       Eff.       Pad margin   Switch VDS  Slice
+==================  =========  =========  ===========  ==========  =========
+ss, 9.11 nH, 1.42   18.81 dBm  37.9 %     0.313 V      1.64 V      0.42 V
+ss, 9.11 nH, 2.66   20.77 dBm  46.5 %     0.269 V      1.59 V      0.52 V
+ss, 9.30 nH, 1.42   18.18 dBm  33.1 %     0.449 V      1.61 V      0.31 V
+ss, 9.30 nH, 2.66   20.24 dBm  42.3 %     0.380 V      1.58 V      0.44 V
+ff, 9.11 nH, 1.42   21.48 dBm  37.3 %     0.233 V      1.98 V      0.60 V
+ff, 9.11 nH, 2.66   23.43 dBm  46.5 %     0.080 V      1.96 V      0.78 V
+ff, 9.30 nH, 1.42   20.29 dBm  30.6 %     0.459 V      2.01 V      0.39 V
+ff, 9.30 nH, 2.66   22.43 dBm  40.6 %     0.296 V      2.02 V      0.62 V
+==================  =========  =========  ===========  ==========  =========
+
+Coil power stays at 18 dBm or more, the pad rule holds, and the switch VDS
+stays within 6 mV of its value at the nominal load (2.010 V at ff). Only the
+corners of this range were run, at ss and ff, and not at tt.
+
+Outside it the ratings break quickly. At +2 % inductance (9.49 nH) coil power
+falls to 17.63 dBm at ss with 1.42 Ω, and the switch VDS reaches 2.07 V at
+ff. At -10 % (8.37 nH) the pads swing past the ESD diodes at every corner
+(pad rule margin -0.30 V to -0.70 V, 100 mA to 475 mA of diode current),
+and at +10 % (10.23 nH) coil power falls to 15.5 dBm to 18.4 dBm with up to
+2.24 V across the switches. A charger that must track a wider detuning needs
+the L-match retuned, which is outside the macro.
 
 Misuse
 ------
@@ -186,6 +256,26 @@ rst_n asserted at full code                  -1.05 V to 2.17 V  1.07 V below VSS
 Full code applied before CLK, then CLK       -0.96 V to 2.84 V  1.02 V above VDD  4.3 mA
 CLK stopped 1 µs at full code, restarted     -0.96 V to 2.83 V  1.02 V above VDD  4.6 mA
 ===========================================  =================  ================  ================
+
+Behavioural model
+-----------------
+
+wptdrive/model.py predicts coil power, supply power and efficiency from the
+code, the supply and the corner, with the legs' duty mismatch and the clock
+jitter, from block runs at the same corner (doc/model.rst). At tt it reads
+0.26 dB, 0.40 dB and 0.46 dB above the power bench at codes 31, 16 and 8
+(row model_agreement, CI), and its supply power is within 2 % of the bench
+at codes 8 and 16. The clock jitter it uses is an estimate from .noise,
+0.15 ps at tt, and costs under 0.001 dB of coil power.
+
+Control logic
+-------------
+
+pa_ctrl runs through the stock OpenROAD-flow-scripts on sky130hd with clk at
+32 MHz and a 5 % derate (doc/flow.rst). The routed block has no routing or
+antenna violation, and its worst slack is 0.181 ns at the slow corner
+(ss, 100 °C, 1.60 V) and 0.259 ns at the fast corner (ff, -40 °C, 1.95 V)
+(rows flow_violations, slack_slow and slack_fast, CI).
 
 Area
 ----

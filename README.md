@@ -74,8 +74,6 @@ harmonic bench alone runs the schematic array, because it judges mismatch
 samples. signoff's table calls every run "on the schematic", since two of the
 blocks are schematics. Corners: tt (1.8 V, 27 °C), ss (1.62 V, 85 °C, high R
 and C), ff (1.98 V, -40 °C, low R and C).
-The flow rows alone come from their own run of the flow bench, which the
-commit above did not have yet.
 
 | Row | View | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
@@ -88,8 +86,11 @@ commit above did not have yet.
 | code_steps (steps bench, codes 9 to 31) | extracted | ≥ 0.05 dB | 0.285 dB (code 31) to 1.035 dB (code 9) | | | met |
 | second_harmonic (harmonic bench, 16 samples) | schematic | ≤ -26 dBc | -22.37 dBc worst, -27.34 dBc best, 13 of 16 over | | | pending |
 | logic_bench, logic_reset (Icarus) | RTL | 0 | 0, 0 | | | met |
-| model_code_steps, model_agreement | | | | | | pending: model not built |
-| flow_violations, slack_slow, slack_fast (flow command, `signoff sim` of commit 1baaa0e, doc/flow.rst) | routed layout | 0, ≥ 0 ns | 0 violations, 0.181 ns at the slow Liberty corner, 0.259 ns at the fast one | | | met |
+| model_code_steps (model bench, codes 8 to 31) | model | ≥ 0.05 dB at ss, ff | | 0.279 dB (least, code 31) | 0.280 dB (least, code 31) | met |
+| model_agreement (agree bench, codes 31, 16, 8) | model and extracted | ≤ 0.5 dB | 0.26 dB, 0.40 dB, 0.46 dB | | | met |
+| switch_ron (own row, model bench) | schematic cell | ≤ 1.4 Ω at tt | 1.09 Ω | | | met |
+| switch_ron_ss (own row, model bench) | schematic cell | ≤ 3 Ω at ss | | 0.89 Ω | | met |
+| flow_violations, slack_slow, slack_fast (flow command, doc/flow.rst) | routed layout | 0, ≥ 0 ns | 0 violations, 0.181 ns at the slow Liberty corner, 0.259 ns at the fast one | | | met |
 | clkgen_duty_skew (own row, clkgen bench) | schematic | ≤ 2 ps | 1.23 ps | 0.19 ps | 0.08 ps | met |
 | clkgen_skew_cold, clkgen_skew_hot_low (own rows, clkgen bench at the crossings) | schematic | ≤ 2 ps | | 19.6 ps (-40 °C) | 11.6 ps (1.62 V, 85 °C) | pending |
 | gate_overlap (own row, gate_gap bench) | extracted | ≥ 0 ps | -47 ps | no value | -52 ps | pending |
@@ -125,8 +126,9 @@ The switch-node edges are measured in the last period. The kit's
 MIM model is valid up to 5.0 V across a slice, and its 1.8 V transistor
 models up to 1.95 V, which the worst VDS at ff exceeds by 0.06 V. The slice
 voltage above is at full code, where no cell is disabled. A disabled slice
-sits at -VDD/2 plus the pad swing, so it reaches about 2.5 V; no bench prints
-it yet.
+carries the output's DC level plus the pad swing, and reaches 2.30 V at ff,
+1.98 V, -40 °C and code 30 (datasheet sweeps, doc/datasheet.rst, section
+Voltages against ratings).
 
 ## Start-up and mode changes
 
@@ -208,6 +210,8 @@ array as on the schematic.
 - doc/clkgen.rst: the clock generator
 - doc/layout.rst: the drawn array, its checks and its wiring resistance
 - doc/flow.rst: the control logic through the stock flow
+- doc/model.rst: the behavioural model, its block runs and its agreement with the transistors
+- doc/datasheet.rst: the datasheet
 - doc/crossings.rst: the crossings of the supply and temperature ranges, run once outside CI
 - doc/design_review.rst: the review of the plan and what covers each case
 - doc/failures/: design failures met, with cause and fix
