@@ -15,18 +15,24 @@ MODEL_CSV = ROOT / "doc" / "datasheet_model.csv"
 DOC = ROOT / "doc"
 
 
-def read_runs(path=CSV):
+def read_generated(path):
+    """Rows of a generated CSV and the commit that its first line names."""
     with open(path) as handle:
         header = handle.readline()
         rows = list(csv.DictReader(handle))
     commit = re.search(r"commit (\w+)", header)
     if not commit or not rows:
-        raise SystemExit(f"{path}: no commit in its first line or no runs")
+        raise SystemExit(f"{path}: no commit in its first line or no rows")
+    return rows, commit.group(1)
+
+
+def read_runs(path=CSV):
+    rows, commit = read_generated(path)
     for row in rows:
         for key, value in row.items():
             if key not in ("sweep", "run", "process", "status") and value != "":
                 row[key] = float(value)
-    return rows, commit.group(1)
+    return rows, commit
 
 
 def failed(rows):
@@ -64,16 +70,6 @@ def footer_for(commit, what):
             f"{what}: transistors on the extracted array, commit {commit}")
 
 
-def read_model(path=MODEL_CSV):
-    with open(path) as handle:
-        header = handle.readline()
-        rows = list(csv.DictReader(handle))
-    commit = re.search(r"commit (\w+)", header)
-    if not commit or not rows:
-        raise SystemExit(f"{path}: no commit in its first line or no rows")
-    return rows, commit.group(1)
-
-
 def model_code_curve(rows, corner, first=8):
     points = sorted((r for r in rows if r["corner"] == corner and int(r["code"]) >= first), key=lambda r: int(r["code"]))
     return ([int(r["code"]) for r in points], [float(r["coil_dbm"]) for r in points],
@@ -89,7 +85,7 @@ def plot_against_code(rows, commit, name="datasheet_code.png"):
     figure, power_axis, efficiency_axis = new_figure()
     code, power, efficiency = transistor_code_curve(rows)
     add_curve(power_axis, efficiency_axis, code, power, efficiency, "tt, transistors")
-    model_rows, model_commit = read_model()
+    model_rows, model_commit = read_generated(MODEL_CSV)
     for corner in ("tt", "ss", "ff"):
         add_curve(power_axis, efficiency_axis, *model_code_curve(model_rows, corner), f"{corner}, model", style="--")
     efficiency_axis.set_xlabel("Enable code")

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from wptdrive import spicerun
+from wptdrive import harmonic, spicerun
 from wptdrive.model import CELLS, BlockParameters, ModelError, charge_mw
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,26 +36,13 @@ def wire_ohm(core_text):
 
 def read_table(path):
     """Sweep value and result from an ngspice wrdata file of one vector."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: file not found")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            if len(fields) != 2:
-                raise ValueError
-            rows.append((float(fields[0]), float(fields[1])))
-        except ValueError:
-            raise ModelError(f"{path}:{number}: expected two numbers, got {line.strip()!r}") from None
-    if len(rows) < 2:
+    try:
+        sweep, values = harmonic.read_wrdata(path)
+    except harmonic.HarmonicError as error:
+        raise ModelError(str(error)) from None
+    if len(sweep) < 2:
         raise ModelError(f"{path}: fewer than two rows")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise ModelError(f"{path}: a value is not finite")
-    return table[:, 0], table[:, 1]
+    return sweep, values
 
 
 def write_deck(source, folder, header, netlist, name=None, params=None):
