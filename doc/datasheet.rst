@@ -16,7 +16,7 @@ synthesisable block (pa_ctrl) ramps the enable code one step at a time.
 Every figure here names the run that made it and its view: the extracted
 layout of the drawn array (pa_array, with pa_clkgen and pa_bias as
 schematics), the schematic, or the behavioural model. "CI" means the
-``.ci/run`` of commit CI_COMMIT on a clean clone. Corners are tt (1.8 V,
+``.ci/run`` of commit aa95d41 on a clean clone. Corners are tt (1.8 V,
 27 °C), ss (1.62 V, 85 °C, high R and C) and ff (1.98 V, -40 °C, low R and
 C).
 

@@ -99,11 +99,11 @@ the end of the split's chain).
 Results
 -------
 
-Figures from ``signoff sim signoff/libwptdrive.toml model --corner C`` and
-``signoff sim signoff/libwptdrive.toml agree --corner tt --at code=N`` on the
-working tree of commit 246e87e with this model (the model's figures come from
-the model, the transistor figures from the power bench on the extracted
-array). The .ci/run figures are in the README.
+Figures from the model and agree benches in the .ci/run of commit aa95d41
+(the model's figures come from the model, the transistor figures from the
+power bench on the extracted array). The same benches run by hand with
+``signoff sim signoff/libwptdrive.toml model --corner C`` gave the same
+figures to the printed digit.
 
 =================================  ========  ========  ========
 Figure                             tt        ss        ff
@@ -158,4 +158,5 @@ tests/faults/cell_pfet_halved.patch gives both PMOS switches of the schematic
 cell half their width. The model bench's switch run reads Rp of 1.46 Ω at tt,
 Rn + Rp of 1.86 Ω against the 1.4 Ω of row switch_ron, and the model's coil
 power falls from 20.40 dBm to 20.09 dBm (signoff sim of the model bench at tt
-on a patched copy).
+on a patched copy of commit 398d9eb). In the .ci/run of commit aa95d41 the
+planted fault is caught by row switch_ron.

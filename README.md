@@ -66,7 +66,8 @@ sky130_fd_sc_hd__buf_8, which is what the benches drive the pins with.
 ## Results
 
 Every figure below comes from the run of `.ci/run` on a clean clone of
-commit fbbb736, whose circuits, benches and configurations this commit keeps.
+commit aa95d41 (the circuits and configurations of this commit; the model's
+readers were merged into shared ones after it).
 The benches simulate pa_array from the extraction of the drawn array
 (doc/layout.rst, section Extracted view for the benches), with pa_clkgen and
 pa_bias as schematics and the wiring resistance lumped in pa_core. The
@@ -107,7 +108,7 @@ wiring, and its extra delay closed the dead time, so the switches of a leg
 overlap at phase edges (doc/sizing.rst, section On the extracted array). The
 loss budget of the schematic is in doc/sizing.rst.
 
-Figures that the datasheet will need, from the same power runs at full code
+Further figures from the same power runs at full code
 (extracted):
 
 | Figure | tt | ss | ff | ff at 85 °C |
@@ -119,10 +120,10 @@ Figures that the datasheet will need, from the same power runs at full code
 | Peak pad ESD diode current (junction displacement) | 9.1 mA | 7.1 mA | 10.7 mA | 10.1 mA |
 | Worst slice voltage (cells 0 and 30, all enabled) | 0.42 V | 0.35 V | 0.46 V | 0.46 V |
 | Worst switch VDS (cell 0, from the pins) | 1.80 V | 1.60 V | 2.01 V | 2.01 V |
-| Switch-node rise and fall, 20 % to 80 % | 35 ps, 33 ps | 55 ps, 47 ps | 25 ps, 24 ps | 30 ps, 27 ps |
+| Switch-node rise and fall, 20 % to 80 % | 35 ps, 33 ps | 53 ps, 48 ps | 25 ps, 24 ps | 30 ps, 27 ps |
 | Worst supply excursion after the first period | 64 mV | 100 mV | 103 mV | 113 mV |
 
-The switch-node edges are measured in the last period. The kit's
+The switch-node edges are the first whole rise and fall in the last two periods. The kit's
 MIM model is valid up to 5.0 V across a slice, and its 1.8 V transistor
 models up to 1.95 V, which the worst VDS at ff exceeds by 0.06 V. The slice
 voltage above is at full code, where no cell is disabled. A disabled slice
@@ -186,18 +187,18 @@ doc/datasheet_runs.csv and draws doc/datasheet_code.png and
 doc/datasheet_supply.png from it (scripts/datasheet_runs.py and
 scripts/datasheet_plots.py, with matplotlib).
 
-The last whole run of `.ci/run`, on a clean clone of commit fbbb736 with an
-empty HOME, took 28 minutes on 8 cores and 127.3 CPU minutes (124.6 user, 2.8
-system), against the ceiling of 150 (126.2 for the same benches in the run of
-commit 86ce6d6). The flow bench, added since, takes 1.7 CPU minutes
-more (doc/flow.rst). Of the benches, the steps bench (23 codes, each two runs of 6
-periods) took 36 minutes, the harmonic bench (16 samples of two 6-period runs)
-22, the trim 19, the power bench 13, the clkgen bench 6, the gate_gap bench 4
-and the off bench 4, summed over their runs, which are single-threaded. The
-steps bench took 57 minutes in the run of commit 6779db4 (158.6 CPU minutes in
-all), when it ran 20 periods a code with a step within the run; the other
-benches took about the same time in both runs. The drawn array's checks (DRC in
-both decks, LVS, extraction, the phase-load rows and the layout fault) and `make
+The last whole run of `.ci/run`, on a clean clone of commit aa95d41 with an
+empty HOME, took 29 minutes on 8 cores and 141.2 CPU minutes (138.2 user, 3.1
+system), against the ceiling of 150 (127.3 in the run of commit fbbb736,
+before the model, agree and flow benches). Of the benches, the steps bench
+(23 codes, each two runs of 6 periods) took 31 minutes, the harmonic bench
+(16 samples of two 6-period runs) 19, the trim 15, the agree bench (block
+runs and a 16-period power run at three codes) 13, the power bench 12, the
+model bench (block runs at three corners) 12, the clkgen bench 6, the
+gate_gap bench 5, the off bench 3 and the flow 2, each the sum of its runs'
+spans, which are single-threaded. The drawn array's checks (DRC in
+both decks, LVS, extraction, the phase-load rows and the layout fault), the
+planted faults and `make
 extract` take most of the rest. The whole circuit costs about 8 CPU seconds per
 simulated period in the steps bench and 12 s in the power bench, each run's
 operating point included. A 16-period power run costs the same on the extracted
