@@ -155,6 +155,8 @@ model      2 x 6        the model's block runs (unloaded drive run at
                         model's figures (command, doc/model.rst)
 agree      6 + 16       the block runs with the drive run at 50% alone,
                         then the power deck at the row's code
+switch     -            the model's switch and slice runs, Ron of the
+                        array at its drop (command)
 =========  ===========  =============================================
 
 The power bench's length is the parameter ``periods`` (16 unless set), which

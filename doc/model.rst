@@ -155,8 +155,11 @@ Planted fault
 -------------
 
 tests/faults/cell_pfet_halved.patch gives both PMOS switches of the schematic
-cell half their width. The model bench's switch run reads Rp of 1.46 Ω at tt,
+cell half their width. The model's switch run reads Rp of 1.46 Ω at tt,
 Rn + Rp of 1.86 Ω against the 1.4 Ω of row switch_ron, and the model's coil
 power falls from 20.40 dBm to 20.09 dBm (signoff sim of the model bench at tt
 on a patched copy of commit 398d9eb). In the .ci/run of commit aa95d41 the
-planted fault is caught by row switch_ron.
+planted fault is caught by row switch_ron, then judged on the model bench's
+figure; the switch bench now serves that row with the same switch run and the
+same figure (signoff sim of the switch bench at tt on a patched copy:
+1.856 Ω).

@@ -1,5 +1,6 @@
 """Block runs that give the behavioural model its parameters at one corner."""
 
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -49,20 +50,40 @@ def write_deck(source, folder, header, netlist, name=None, params=None):
     return spicerun.deck_for_netlist(source, ROOT, folder, header, netlist, name=name, params=params)
 
 
+@dataclass
+class Switches:
+    vdd: float
+    drop_v: np.ndarray
+    ron_n_cell: np.ndarray
+    ron_p_cell: np.ndarray
+    slice_pf: float
+    wire_ohm: float
+
+
+def switch_runs(folder, header, netlist, vdd):
+    """The switch and slice runs alone, which are enough for Ron at its drop; returns them
+    and the figures that the slice run printed."""
+    folder = Path(folder)
+    spicerun.run_deck(write_deck("benches/model_ron.sp", folder, header, netlist), folder)
+    drop_p, ron_p = read_table(folder / "model_ron_p.txt")
+    drop_n, ron_n = read_table(folder / "model_ron_n.txt")
+    if not np.allclose(drop_p, drop_n):
+        raise ModelError("the NMOS and PMOS sweeps have different drops")
+    caps = spicerun.run_deck(write_deck("benches/model_caps.sp", folder, header, netlist), folder)
+    caps = spicerun.require(caps, ["slice_pf", "series_pf", "node_pf", "node_swing_v"])
+    switches = Switches(vdd=vdd, drop_v=drop_p, ron_n_cell=ron_n, ron_p_cell=ron_p, slice_pf=caps["slice_pf"],
+                        wire_ohm=wire_ohm((ROOT / "circuits/pa_core.spice").read_text()))
+    return switches, caps
+
+
 def run(folder, header, netlist, vdd, duties=DUTIES):
     """Every block run at the corner of the header; returns the model's parameters and the
     figures each run printed."""
     folder = Path(folder)
     printed = {}
 
-    spicerun.run_deck(write_deck("benches/model_ron.sp", folder, header, netlist), folder)
-    drop_p, ron_p = read_table(folder / "model_ron_p.txt")
-    drop_n, ron_n = read_table(folder / "model_ron_n.txt")
-    if not np.allclose(drop_p, drop_n):
-        raise ModelError("the NMOS and PMOS sweeps have different drops")
-
-    caps = spicerun.run_deck(write_deck("benches/model_caps.sp", folder, header, netlist), folder)
-    printed.update(spicerun.require(caps, ["slice_pf", "series_pf", "node_pf", "node_swing_v"]))
+    switches, caps = switch_runs(folder, header, netlist, vdd)
+    printed.update(caps)
 
     noise = spicerun.run_deck(write_deck("benches/model_noise.sp", folder, header, netlist), folder)
     printed.update(spicerun.require(noise, ["jitter_ps_inv_out", "jitter_ps_pass_mid"]))
@@ -76,10 +97,9 @@ def run(folder, header, netlist, vdd, duties=DUTIES):
     mean = {name: sum(drive[duty][name] for duty in duties) / len(duties) for name in drive_names}
 
     params = BlockParameters(
-        vdd=vdd, drop_v=drop_p, ron_n_cell=ron_n, ron_p_cell=ron_p,
-        slice_pf=printed["slice_pf"], node_pf=printed["node_pf"],
-        switch_edge_ps=mean["switch_edge_ps"],
-        wire_ohm=wire_ohm((ROOT / "circuits/pa_core.spice").read_text()),
+        vdd=vdd, drop_v=switches.drop_v, ron_n_cell=switches.ron_n_cell, ron_p_cell=switches.ron_p_cell,
+        slice_pf=switches.slice_pf, node_pf=printed["node_pf"],
+        switch_edge_ps=mean["switch_edge_ps"], wire_ohm=switches.wire_ohm,
         gate_pf=mean["driver_mw"] / CELLS / charge_mw(1.0, vdd), clkgen_mw=mean["clkgen_mw"],
         overlap_mw=max(0.0, mean["bridge_mw"] - 2 * CELLS * charge_mw(printed["node_pf"], vdd)),
         switch_skew_ps={duty: drive[duty]["switch_skew_ps"] for duty in duties},

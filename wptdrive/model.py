@@ -115,9 +115,24 @@ def shared_charge_mw(code, slice_pf, vdd):
     return 2 * charge_mw(code * (CELLS - code) / CELLS * slice_pf, vdd)
 
 
-def network_for(params, rs):
+def network_for(slice_pf, rs):
     # all 31 slices stay on the outputs at every code; the two sides are in series
-    return Network(rs=rs, c_series=CELLS * params.slice_pf * 1e-12 / 2)
+    return Network(rs=rs, c_series=CELLS * slice_pf * 1e-12 / 2)
+
+
+def switch_resistance(switches, code):
+    """One cell's Ron,n and Ron,p at their own drop, the cell's share of the bridge current
+    times its Ron, iterated. `switches` needs vdd, the Ron tables, slice_pf and wire_ohm."""
+    amplitude = switches.vdd * code / CELLS
+    drops, ron_n_table, ron_p_table = switches.drop_v, switches.ron_n_cell, switches.ron_p_cell
+    ron_n_cell, ron_p_cell = ron_n_table[0], ron_p_table[0]
+    for _ in range(8):
+        rs = source_ohm(code, ron_n_cell / CELLS, ron_p_cell / CELLS, switches.wire_ohm)
+        net = network_for(switches.slice_pf, rs)
+        cell_current = abs(net.response_current(F0)) * 4 * amplitude / math.pi / CELLS
+        ron_n_cell = float(np.interp(cell_current * ron_n_cell, drops, ron_n_table))
+        ron_p_cell = float(np.interp(cell_current * ron_p_cell, drops, ron_p_table))
+    return ron_n_cell, ron_p_cell
 
 
 def predict(params, code, skew_ps=0.0):
@@ -126,18 +141,9 @@ def predict(params, code, skew_ps=0.0):
     if not (isinstance(code, int) and 1 <= code <= CELLS):
         raise ModelError(f"code must be an integer from 1 to {CELLS}, got {code!r}")
     amplitude = params.vdd * code / CELLS
-    drops, ron_n_table, ron_p_table = params.drop_v, params.ron_n_cell, params.ron_p_cell
-
-    # Ron at its own drop: iterate on the cell's share of the bridge current
-    ron_n_cell, ron_p_cell = ron_n_table[0], ron_p_table[0]
-    for _ in range(8):
-        rs = source_ohm(code, ron_n_cell / CELLS, ron_p_cell / CELLS, params.wire_ohm)
-        net = network_for(params, rs)
-        cell_current = abs(net.response_current(F0)) * 4 * amplitude / math.pi / CELLS
-        ron_n_cell = float(np.interp(cell_current * ron_n_cell, drops, ron_n_table))
-        ron_p_cell = float(np.interp(cell_current * ron_p_cell, drops, ron_p_table))
+    ron_n_cell, ron_p_cell = switch_resistance(params, code)
     rs = source_ohm(code, ron_n_cell / CELLS, ron_p_cell / CELLS, params.wire_ohm)
-    net = network_for(params, rs)
+    net = network_for(params.slice_pf, rs)
 
     scale = jitter_factor(params.jitter_ps) * duty_factor(skew_ps)
     coil_current = abs(net.response(F0)[0]) * 4 * amplitude / math.pi * edge_factor(1, params.switch_edge_ps) * scale

@@ -89,8 +89,8 @@ and C), ff (1.98 V, -40 °C, low R and C).
 | logic_bench, logic_reset (Icarus) | RTL | 0 | 0, 0 | | | met |
 | model_code_steps (model bench, codes 8 to 31) | model | ≥ 0.05 dB at ss, ff | | 0.279 dB (least, code 31) | 0.280 dB (least, code 31) | met |
 | model_agreement (agree bench, codes 31, 16, 8) | model and extracted | ≤ 0.5 dB | 0.26 dB, 0.40 dB, 0.46 dB | | | met |
-| switch_ron (own row, model bench) | schematic cell | ≤ 1.4 Ω at tt | 1.09 Ω | | | met |
-| switch_ron_ss (own row, model bench) | schematic cell | ≤ 3 Ω at ss | | 0.89 Ω | | met |
+| switch_ron (own row, switch bench) | schematic cell | ≤ 1.4 Ω at tt | 1.09 Ω | | | met |
+| switch_ron_ss (own row, switch bench) | schematic cell | ≤ 3 Ω at ss | | 0.89 Ω | | met |
 | flow_violations, slack_slow, slack_fast (flow command, doc/flow.rst) | routed layout | 0, ≥ 0 ns | 0 violations, 0.181 ns at the slow Liberty corner, 0.259 ns at the fast one | | | met |
 | clkgen_duty_skew (own row, clkgen bench) | schematic | ≤ 2 ps | 1.23 ps | 0.19 ps | 0.08 ps | met |
 | clkgen_skew_cold, clkgen_skew_hot_low (own rows, clkgen bench at the crossings) | schematic | ≤ 2 ps | | 19.6 ps (-40 °C) | 11.6 ps (1.62 V, 85 °C) | pending |
