@@ -6,10 +6,15 @@ CONFIG = signoff/libwptdrive.toml
 
 .PHONY: all power test logic flow check steady clean layout extract layout-png misuse rextract datasheet-runs datasheet-model datasheet-plots
 
-# full-code power at typical, schematic
+# benches that simulate the drawn array need its extraction
+EXTRACTED = build/extracted/pa_array.spice
+$(EXTRACTED): circuits/pa_cell.spice circuits/pa_array.spice layout/pa_array.tcl layout/extract.tcl wptdrive/fingers.py
+	$(MAKE) extract
+
+# full-code power at typical, extracted array
 all: power
 
-power:
+power: $(EXTRACTED)
 	$(SIGNOFF) sim $(CONFIG) power --corner tt
 
 test:
@@ -23,7 +28,7 @@ flow:
 	$(PYTHON) benches/flow.py
 
 # regenerate the steady-start block of the bench harness
-steady:
+steady: $(EXTRACTED)
 	$(PYTHON) scripts/steady_start.py
 
 check: test extract
@@ -31,7 +36,7 @@ check: test extract
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 # mode-change benches at typical, outside CI, for the datasheet
-misuse:
+misuse: $(EXTRACTED)
 	$(SIGNOFF) sim benches/outside.toml misuse_reset misuse_restart startup --corner tt
 
 # power sweeps for the datasheet on the extracted array, outside CI, into doc/datasheet_runs.csv,
