@@ -11,10 +11,8 @@ XPA_NAND_P1 pa_nand PHA VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.5
 XPA_NAND_P2 pa_nand EN VDDD VDDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the phase pfet; on the extracted array a rising EN still turns the PMOS on before the NMOS is off (gate_overlap, pending)
 XPA_OFF_DRV_N pa_off pa_nand VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ about a ninth of the turn-off pfet; keeps the PMOS off ahead of the NMOS turn-on at ff
 XPA_OFF_DRV_P pa_off pa_nand VDDD VDDD sky130_fd_pr__pfet_01v8 w=4.25 l=0.15 nf=1 ad=1.232 as=1.232 pd=9.08 ps=9.08 $ releases the turn-off pfet before the turn-on nfet conducts
-XPA_ON_DRV_N pa_on pa_nand VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with the series pfets its output rises late, after the turn-off pfet is released
-XPA_ON_SENSE_N pa_on gna VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the PMOS turn-on off while the NMOS of the leg is on
-XPA_ON_DRV_P pa_on_mid pa_nand VDDD VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ NOR(pa_nand, gna); twice the inverter's pfet, as it is in series
-XPA_ON_SENSE_P pa_on gna pa_on_mid VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ at the output, as gna arrives last; the series stack trips low, so the NMOS is off first
+XPA_ON_DRV_N pa_on pa_nand VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with the small pfet its output rises late, after the turn-off pfet is released
+XPA_ON_DRV_P pa_on pa_nand VDDD VDDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ slower per fF of load than XPA_OFF_DRV_P
 XPA_OFF gpa pa_off VDDD VDDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ turn-off half, 15% of the switch
 XPA_ON gpa pa_on VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 $ turn-on half; smaller, it leaves the PMOS gate a slow tail that costs coil power
 
@@ -25,10 +23,8 @@ XNA_NAND_P1 na_nand PHBB VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.
 XNA_NAND_P2 na_nand EN VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, so a falling EN turns the switch on late; the NAND gives no dead time there
 XNA_OFF_DRV_P na_off na_nand VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak, so the NMOS stays on until shortly before the PMOS turns on; 3.5 um removes the enable-edge overlap but costs 2.3 dB at ss
 XNA_OFF_DRV_N na_off na_nand VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ releases the turn-off nfet before the turn-on pfet conducts
-XNA_ON_DRV_P na_on na_nand VDDD VDDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ with the series nfets its output falls late, after the turn-off nfet is released
-XNA_ON_SENSE_P na_on gpa VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the NMOS turn-on off while the PMOS of the leg is on
-XNA_ON_DRV_N na_on_mid na_nand VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ NAND(na_nand, gpa); twice the inverter's nfet, as it is in series
-XNA_ON_SENSE_N na_on gpa na_on_mid VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ at the output, as gpa arrives last; the series stack trips high, so the PMOS is off first
+XNA_ON_DRV_P na_on na_nand VDDD VDDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ with the small nfet its output falls late, after the turn-off nfet is released
+XNA_ON_DRV_N na_on na_nand VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ sized for the turn-on half and its line at ss, where 1 um left the NMOS half on
 XNA_OFF gna na_off VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ turn-off half, a sixteenth of the switch; its slow turn-off shortens the dead time before the PMOS turns on
 XNA_ON gna na_on VDDD VDDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 nf=3 ad=1.856 as=1.856 pd=13.96 ps=13.96 $ turn-on half, about as strong as the turn-off half, for a short gate tail
 
@@ -40,9 +36,7 @@ XPB_NAND_P2 pb_nand EN VDDD VDDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16
 XPB_OFF_DRV_N pb_off pb_nand VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ as XPA_OFF_DRV_N
 XPB_OFF_DRV_P pb_off pb_nand VDDD VDDD sky130_fd_pr__pfet_01v8 w=4.25 l=0.15 nf=1 ad=1.232 as=1.232 pd=9.08 ps=9.08 $ as XPA_OFF_DRV_P
 XPB_ON_DRV_N pb_on pb_nand VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XPA_ON_DRV_N
-XPB_ON_SENSE_N pb_on gnb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XPA_ON_SENSE_N
-XPB_ON_DRV_P pb_on_mid pb_nand VDDD VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XPA_ON_DRV_P
-XPB_ON_SENSE_P pb_on gnb pb_on_mid VDDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XPA_ON_SENSE_P
+XPB_ON_DRV_P pb_on pb_nand VDDD VDDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XPA_ON_DRV_P
 XPB_OFF gpb pb_off VDDD VDDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ as XPA_OFF
 XPB_ON gpb pb_on VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74 $ as XPA_ON
 
@@ -54,9 +48,7 @@ XNB_NAND_P2 nb_nand EN VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29
 XNB_OFF_DRV_P nb_off nb_nand VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XNA_OFF_DRV_P
 XNB_OFF_DRV_N nb_off nb_nand VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XNA_OFF_DRV_N
 XNB_ON_DRV_P nb_on nb_nand VDDD VDDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as XNA_ON_DRV_P
-XNB_ON_SENSE_P nb_on gpb VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XNA_ON_SENSE_P
-XNB_ON_DRV_N nb_on_mid nb_nand VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as XNA_ON_DRV_N
-XNB_ON_SENSE_N nb_on gpb nb_on_mid VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ as XNA_ON_SENSE_N
+XNB_ON_DRV_N nb_on nb_nand VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ as XNA_ON_DRV_N
 XNB_OFF gnb nb_off VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ as XNA_OFF
 XNB_ON gnb nb_on VDDD VDDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 nf=3 ad=1.856 as=1.856 pd=13.96 ps=13.96 $ as XNA_ON
 

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in
 it. They worked concrete cases by hand and reported only faults they could
 show. A second reading of the plan added five cases, and a review of the first
-cut and of the plan's revisions added ten more. Every set is kept here with the
+cut and of the plan's revisions added ten more, and a review of the drawn
+array and its revisions another twenty. Every set is kept here with the
 fix and the test or run that covers each one. "Not run yet" means
 that no test covers the case today.
 
@@ -272,6 +273,169 @@ enable would show in the steps bench as a rise under 0.05 dB at its code,
 since its two runs differ by exactly one enabled cell. What is not
 covered is a start error that hides such a step, which steps_settled
 (pending) would bound.
+
+Review of the drawn array
+-------------------------
+
+Findings 14 to 19 come from a review of the plan's revisions after the drawn
+array, findings 20 to 23 from a review of gate-charge sharing, and findings
+24 to 33 from runs of the drawn array that followed them. Figures are from the
+extracted array unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - tt, full code, first PHA half after EN rises: the NMOS gate follows
+       the pull-down NAND without inversion, so a third NAND input could
+       only add reasons to turn the NMOS on. Sensed one way the bridge gives
+       no output, sensed the other way a leg oscillates with both switches
+       on.
+     - Breaks every power row
+     - Interlock in the turn-on pre-drivers instead: NMOS turn-on
+       NAND(na_nand, gpa), PMOS turn-on NOR(pa_nand, gna), turn-off paths
+       unchanged.
+     - Built and run as trials on the extracted array, not kept (finding
+       24). gate_overlap stays in signoff/pending.
+   * - 15
+     - tt, 49.5% pin duty: the harmonic budget assumed a gain of one on the
+       pin's duty error and no skew of the bridge's own. Mismatch off, the
+       circuit gives -25.5 dBc, with a gain of about 2 while the die rails
+       move.
+     - second_harmonic stays 2 dB to 3 dB over
+     - Make the timing insensitive to the die rails and halve pa_clkgen's
+       spread.
+     - The timing chain table of failure note "Second harmonic from the
+       phase skew, the bridge and the die supply", extended to the NAND
+       outputs and to each rail alone (schematic, mismatch off). Row
+       second_harmonic, in signoff/pending. No fix built yet.
+   * - 16
+     - pa_clkgen's 6.4 ps spread lies mostly in the buffers behind the
+       split, so enlarging the split alone leaves -26.4 dBc at best.
+     - Leaves second_harmonic 0.4 dB from its limit
+     - Four times the area in the split and its buffers.
+     - Not run yet.
+   * - 17
+     - tt, width for 20.05 dBm: the earlier budget took the gate wiring out,
+       but the gate bars and any sense inputs stay.
+     - Leaves 0 to 2 points over the efficiency row
+     - Budget recomputed with the bars kept.
+     - Loss budget of the extracted array in doc/sizing.rst (.ci/run of
+       commit ba02a44): 286.2 mW and 36.1% at tt, 213.0 mW and 37.0% at ss.
+       Row efficiency, in signoff/pending.
+   * - 18
+     - A power run that changes by 0.01 dB in its last period can still be
+       0.045 dB from settled, so a 0.05 dB width margin sits inside the
+       reading.
+     - function_typical could fail from settling
+     - Judge the width on a run whose last-period change is under
+       0.003 dB.
+     - Not run yet: the width is unchanged. The tt power run of the .ci/run
+       of commit ba02a44 changed by 0.0023 dB, at 20.14 dBm.
+   * - 19
+     - ss and ff power runs with damped MOS decoupling outlast the run limit
+       or stop with "timestep too small".
+     - A check that cannot run fails
+     - Decoupling kept out of the budget until its runs finish.
+     - Not run yet; supply_decoupling in signoff/pending.
+   * - 20
+     - ss: sharing charge between gnb and gpa turns the NMOS off 65 ps to
+       100 ps earlier, which at ss becomes switch-node float.
+     - Efficiency at ss falls by 3 to 14 points
+     - Gate-charge sharing dropped.
+     - Not built. The ss runs of the stronger turn-off pre-drivers in
+       doc/sizing.rst show the same float.
+   * - 21
+     - tt: the turn-off halves keep driving while the gates share, so they
+       meet near 1 V and move 60% to 73% of the ideal charge.
+     - 9 mW to 11 mW gross, not 16 mW
+     - Gate-charge sharing dropped.
+     - Not built.
+   * - 22
+     - The transmission gates, their windows and 200 um of net per pair
+       cost about as much as the sharing returns.
+     - Nets about zero
+     - Gate-charge sharing dropped.
+     - Not built.
+   * - 23
+     - The second pair (gna with gpb) would turn both incoming switches on
+       from behind the interlock.
+     - Shoot-through outside the interlock
+     - Gate-charge sharing dropped.
+     - Not built.
+   * - 24
+     - tt, every phase edge, with the interlock of finding 14: the incoming
+       switch waits for the outgoing gate to pass the NOR or NAND trip, then
+       for the turn-on pre-driver and the turn-on half, 78 ps to 135 ps in
+       all, while the switch node floats. No reviewer had checked this delay.
+     - Coil power under 20 dBm at tt, efficiency 2.6 to 10 points lower
+     - None yet. Fifteen sizings gave at best 19.93 dBm and 33.6% at tt and
+       no whole switch-node edge at ss, so the interlock was not kept.
+     - Failure note "Turn-on interlock that serialises the switch edges",
+       with the trials and the chain of one edge.
+   * - 25
+     - The gate wiring between each split final stage and its switch's gate
+       bars loads the turn-on and turn-off halves.
+     - Part of the efficiency gap
+     - Final stages beside their switches, the bars kept.
+     - Not run yet.
+   * - 26
+     - The clock generator and phase lines take 14.9 mW at tt.
+     - Part of the efficiency gap
+     - Phase-line drivers sized for the drawn line only; least NAND phase
+       input that keeps the chains' timing.
+     - Not run yet. The figure is the loss budget's (finding 17).
+   * - 27
+     - With the bench's supply loops at 1 pH, efficiency moves by only 0.3,
+       0.0 and 0.8 points at tt, ss and ff.
+     - Decoupling is no efficiency lever
+     - Decoupling serves the second harmonic.
+     - The timing chain table with each rail alone (finding 15).
+   * - 28
+     - The harmonic deck wrote out the 62-term sum of the switch nodes twice.
+     - A later edit could change one copy only
+     - The deck builds the sum in a loop.
+     - The harmonic bench with mismatch off at tt gave -24.528 dBc at 49.5%
+       and -40.322 dBc at 50.5% before and after the change.
+   * - 29
+     - ``make`` on a fresh clone stopped because build/lvs/pa_array.spice
+       did not exist.
+     - The README's first command fails
+     - The targets that simulate the drawn array depend on its extraction,
+       which make rebuilds when a circuit or layout source is newer.
+     - ``make`` on a fresh clone (see the README).
+   * - 30
+     - The power bench took each switch-node edge's trigger and target after
+       the same time, so a window that began inside an edge gave about
+       -980 ps.
+     - A wrong figure, and a void agree run at code 8
+     - Each target is taken after its own trigger, in the last two periods.
+     - Failure note "Switch-node edge measure that depended on where the
+       window opened"; the power bench of commit 117480a on.
+   * - 31
+     - power_settled and trim_settled miss by 0.0009 dB at ff,
+       steps_settled by up to 0.042 dB.
+     - Own rows open
+     - None in this round.
+     - Rows in signoff/pending with their attempts.
+   * - 32
+     - The rails' share of the second harmonic is not the same for every
+       stage: each supply loop alone at 1 pH leaves most of the gain.
+     - Decides which fix serves the row
+     - None yet.
+     - The extended timing chain table (finding 15).
+   * - 33
+     - The switch-node transitions add about 9 ps to 10 ps of high-time
+       difference between the legs at both duties, with quiet rails or not.
+     - Sets a floor under the second harmonic
+     - None yet.
+     - The extended timing chain table (finding 15).
 
 Found while building
 --------------------

@@ -39,3 +39,125 @@ bridge's own 11 ps and its gain of 1.9 on a phase skew (pa_cell, for example
 by making the switch-node transitions of the two legs see the same current at
 their edges), a split with less mismatch and less supply sensitivity
 (pa_clkgen), and a harmonic bench that measures after the die rails settle.
+
+Timing chain by stage and rail
+------------------------------
+
+The chain was followed further, into the cell, with each supply loop of the
+bench set to 1 pH alone and together. These are copies of the harmonic
+bench's deck at tt with mismatch off (schematic array, so every cell
+switches alike), 10 periods, and each figure is the difference of the high
+times of leg A and leg B (A - B) averaged over periods 7 to 10. For the NAND
+outputs it is the time that each asks for its switch to be on, for the gates
+the time each switch gate is past its threshold (1.0 V and 0.7 V), for the
+switch nodes the time above VDD/2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply loops at 1 pH
+     - Pin duty
+     - CLK pin, high - low
+     - PHA - PHB at pa_clkgen
+     - Pull-up NAND outputs
+     - Pull-down NAND outputs
+     - PMOS gates
+     - NMOS gates
+     - Switch nodes
+   * - none (75 pH each)
+     - 49.5%
+     - -10.0
+     - -11.2
+     - -15.5
+     - 14.3
+     - -22.0
+     - 13.3
+     - -31.8
+   * - none (75 pH each)
+     - 50%
+     - 0.0
+     - -2.3
+     - -5.3
+     - 4.8
+     - -8.5
+     - 0.8
+     - -17.5
+   * - all three
+     - 49.5%
+     - -10.0
+     - -8.7
+     - -8.7
+     - 8.7
+     - -7.7
+     - 2.8
+     - -17.3
+   * - all three
+     - 50%
+     - 0.0
+     - 1.2
+     - 0.3
+     - -1.3
+     - 2.2
+     - -7.5
+     - -7.0
+   * - VSS
+     - 49.5%
+     - -10.0
+     - -15.0
+     - -15.5
+     - 16.5
+     - -21.8
+     - 16.0
+     - -27.2
+   * - VDDD
+     - 49.5%
+     - -10.0
+     - -13.7
+     - -17.7
+     - 15.7
+     - -22.8
+     - 22.5
+     - -31.5
+   * - VDD and VSS
+     - 49.5%
+     - -10.0
+     - -14.2
+     - -14.5
+     - 15.2
+     - -16.8
+     - 9.5
+     - -28.2
+   * - VDD
+     - 49.5%
+     - -10.0
+     - -61.2
+     - -63.5
+     - 67.7
+     - -77.3
+     - 69.7
+     - -91.0
+
+All figures in ps. The phase lines add nothing (PHA - PHB at the array's
+input is within 1 ps of that at pa_clkgen in every run). Read by stage, at
+49.5% with every loop at 75 pH against all at 1 pH:
+
+- pa_clkgen adds -1.2 ps to the pin's -10 ps with the rails moving and
+  +1.3 ps with them quiet.
+- The NANDs add -4.8 ps with the rails moving and nothing with them quiet.
+- The pre-drivers and final stages add -6.5 ps with the rails moving and
+  +1.0 ps with them quiet.
+- The switch-node transitions add -9.8 ps and -9.6 ps, and at 50% -9.0 ps
+  and -9.2 ps. This part does not depend on the rails or on the duty, and it
+  is the floor under the harmonic once the rails are quiet.
+
+So the die rails' share, about -15 ps at 49.5%, is spread over the three
+driver stages: -2.5 ps in pa_clkgen, -4.8 ps in the NANDs and -7.5 ps in the
+pre-drivers and final stages. No stage carries it alone. No single rail carries it either.
+Quieting VSS alone or VDD and VSS together leaves -27 ps to -28 ps at the
+switch nodes, quieting VDDD alone leaves all of it, and quieting VDD alone
+made it three times worse. With VDD at 1 pH the 310 pF of VDD decoupling ties
+the die's VSS to the quiet VDD, and the VDDD loop is left alone with its
+155 pF near the carrier frequency. The waveform of that run was not read, so
+this mechanism is a reading of the circuit and not a measurement. A fix must
+quiet the rails as a whole, or make each stage's delay insensitive to them,
+and the bridge's own -9.5 ps at the switch nodes needs a fix of its own.

@@ -178,7 +178,9 @@ where they are missing, installs the pip packages and runs `make check`.
 `make check` runs the unit tests, draws and extracts the array (`make extract`), and runs
 `signoff run` on signoff/pa_array.toml (DRC, LVS and extraction of the drawn
 array, and its planted fault) and on signoff/libwptdrive.toml (every
-specification row). `make` alone runs the full-code power bench at typical.
+specification row). `make` alone runs the full-code power bench at typical on
+the extracted array, and draws and extracts the array first when it is missing
+or a circuit or layout source is newer.
 `make misuse` runs the mode-change benches at typical, outside CI.
 `make flow` runs pa_ctrl through OpenROAD-flow-scripts into build/flow.
 `make datasheet-runs` runs the power sweeps for the datasheet outside CI
