@@ -57,13 +57,16 @@ clean:
 # drawn array into build/layout (Magic, from the kit's device generators)
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-# LVS reads pa_array and pa_cell without their estimated wire loads, which the drawn wiring replaces
+# LVS reads pa_array and pa_cell without their estimated wire loads, which the drawn wiring replaces.
+# Magic exits 0 when the script stops on an error, so the target fails on a missing GDS instead.
 layout:
 	mkdir -p build/lvs
 	for cell in pa_array pa_cell; do \
 	  sed '/^\* begin estimated wire loads/,/^\* end estimated wire loads/d' circuits/$$cell.spice > build/lvs/$$cell.spice; \
 	done
-	$(MAGIC) -rcfile $(MAGICRC) -dnull -noconsole layout/pa_array.tcl
+	rm -f build/layout/pa_array.gds
+	$(MAGIC) -rcfile $(MAGICRC) -dnull -noconsole layout/pa_array.tcl < /dev/null
+	test -f build/layout/pa_array.gds
 
 # extraction that the benches simulate, parallel fingers merged; cell x0's net swa becomes x0.swa
 extract: layout

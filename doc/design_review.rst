@@ -376,7 +376,9 @@ extracted array unless a row says otherwise.
        all, while the switch node floats. No reviewer had checked this delay.
      - Coil power under 20 dBm at tt, efficiency 2.6 to 10 points lower
      - None yet. Fifteen sizings gave at best 19.93 dBm and 33.6% at tt and
-       no whole switch-node edge at ss, so the interlock was not kept.
+       no whole switch-node edge at ss, and four trials of an interlock in
+       the final stage 18.4 dBm to 19.2 dBm and 28.7% to 30.0% at tt, so
+       neither was kept.
      - Failure note "Turn-on interlock that serialises the switch edges",
        with the trials and the chain of one edge.
    * - 25

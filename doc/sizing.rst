@@ -420,42 +420,44 @@ Loss budget of the extracted array
 
 The same lines as the loss budget above, now on the extracted array at tt and
 ss, from a sensed copy of the power bench deck of the .ci/run of commit
-ba02a44 (16 periods, last period). The 0 V sources sit in cell 0 as before,
-and each line is 31 times that of cell 0. Cell 0 is the far end of its phase
-lines, where the phase edges are slowest, so the NAND and pre-driver lines may
-read a little high for the cells near the feed. The sources moved coil power
-by 0.003 dB and the supply by 0.9 mW at tt against the unsensed run, so the
-lines below add up to the sensed run's own supply.
+ba02a44 (16 periods, last period). The 0 V sources sit in every cell, and
+each line is the sum over the 31 cells. The sources moved coil power by
+0.003 dB and the supply by 0.9 mW at tt against the unsensed run, so the
+lines below add up to the sensed run's own supply. Every cell's switches
+dissipate within 1% of the others, except the two end cells (0 and 30),
+which take 5% and 1% more.
 
 ================================  =========  =========  ==========================
 Line (mW)                         tt         ss         Schematic at tt (above)
 ================================  =========  =========  ==========================
 Coil power, fundamental           103.4      78.8       103.7
-Switch gates                      72.0       55.0       74.3
-Final driver stages, own          5.7        4.3        5.4
-NAND gates                        15.1       11.8       5.7
+Switch gates                      72.1       55.0       74.3
+Final driver stages, own          5.7        4.4        5.4
+NAND gates                        15.0       11.7       5.7
 Pre-drivers                       25.0       19.1       14.6
-Clock generator and phase lines   14.9       11.8       15.4
-Switch-node charge and overlap    34.8       19.3       19.3
+Clock generator and phase lines   14.9       11.9       15.4
+Switch-node charge and overlap    33.2       18.5       19.3
 Conduction                        7.1        7.4        7.3
-Network and bias                  8.2        5.5        13.7
+Network and bias                  9.8        6.2        13.7
 Supply                            286.2      213.0      259.4
 Efficiency                        36.1%      37.0%      40.0%
 ================================  =========  =========  ==========================
 
 Against the schematic, extraction moves three lines. The switch-node line
 nearly doubles at tt, which is the overlap of the gate_gap bench, and stays
-at the schematic's figure at ss, where the legs do not overlap. The NAND gates
-and pre-drivers take 20 mW more at tt, and these runs do not separate why.
-The two candidates are their own wiring (19 fF to 22 fF on each NAND output,
-12 fF to 18 fF on each pre-driver output), as far as the schematic run above
-lacked it, and current through a NAND and the pre-drivers behind it during
-the slow phase edges of the far cells. The switch gates, the clock generator
+at the schematic's figure at ss, where the legs overlap by 3.5 ps at most at
+phase edges.
+The NAND gates and pre-drivers take 20 mW more at tt. Their power is the same
+in every cell (the sum over the cells is 31 times that of cell 0 within
+0.3%), so the slow phase edges at the far end of the lines do not cause it.
+Their own wiring (19 fF to 22 fF on each NAND output, 12 fF to 18 fF on each
+pre-driver output), as far as the schematic run above lacked it, is the
+candidate left, and these runs do not separate it. The switch gates, the clock generator
 and the phase lines, which no chain size changes, take 87 mW at tt.
 
 For 40% at tt the supply must fall to 258 mW at this coil power, 28 mW below
-today. Removing the overlap alone is worth up to about 15 mW at tt (the
-switch-node line back to the schematic's 19.3 mW), and the chains' wiring is the next
-largest term. The interlock that should have removed the overlap cost more
+today. Removing the overlap alone is worth up to about 14 mW at tt (the
+switch-node line back to the schematic's 19.3 mW), and the chains' 20 mW
+above the schematic is the next largest term. The interlock that should have removed the overlap cost more
 than it saved (failure note "Turn-on interlock that serialises the switch
 edges"), so there is no "after" column yet.

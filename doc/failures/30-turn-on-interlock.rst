@@ -150,12 +150,68 @@ wait, but with the NOR and NAND that drive them they add 16 mW (trial E) to
 54 mW (trial H) to the drivers, against the 25 mW to 40 mW that the bridge
 saves without shoot-through.
 
+The interlock was then tried in the final stage instead, in the same way
+(trials on the extracted array of commit 560c744, power and gate_gap benches
+at tt). Each turn-on half got a series device, an nfet under the PMOS turn-on
+half and a pfet over the NMOS turn-on half, driven by a small inverter of the
+other switch's gate, and the pre-drivers kept their inverters, so that they
+arm the turn-on half early.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - Turn-on halves and series devices
+     - Sense inverters (pfet/nfet)
+     - NMOS turn-off
+     - Coil (dBm)
+     - Efficiency
+     - Gate gap (ps)
+   * - T1
+     - 20 and 19.2, series 20
+     - 2/0.42 on gna, 0.42/1.5 on gpa
+     - as built
+     - 18.78
+     - 28.7%
+     - 15 to 159
+   * - T2
+     - 10 and 9.6, series 10
+     - as T1
+     - as built
+     - 18.37
+     - 29.4%
+     - not measured
+   * - T3
+     - as T1
+     - 4/0.42 on gna
+     - half 8, pre-driver pfet 2.5
+     - 19.16
+     - 30.0%
+     - 63 to 144
+   * - T4
+     - 30 and 19.2, series 30
+     - as T3
+     - half 12, pre-driver pfet 3.5
+     - 19.21
+     - 28.8%
+     - not measured
+
+The NMOS turn-on behind the PMOS gate came 15 ps to 34 ps after the outgoing
+gate in T1, which is what an interlock should give. The PMOS turn-on stayed
+127 ps to 159 ps late in every trial. Its sense inverter must switch the
+gate of a 20 um series nfet, and with 0.42 um on one side it was still
+falling from the previous edge when gna fell again (1.35 V at the start of
+the edge, 0.34 V at its lowest, in the T1 waveform), while a stronger pair
+would add about 16 mW to the drivers (four inverters a cell switching some
+40 fF each). With the faster NMOS turn-off of T3 and T4 the PMOS turn-on then
+waits for its own turn-off half to be released from the PHA edge, which is
+the phase timing and not the interlock.
+
 Fix: none yet. pa_cell keeps its turn-on inverters, and gate_overlap and
 efficiency stay in the pending list. An interlock needs a turn-on path after
 the sense of about 40 ps at most, without 20 mW more of drivers. The levers
 not yet tried: the final stages beside their switches, which takes most of
-the 50 fF of gate wiring off the turn-on half and the sense nets; an
-interlock in the final stage itself (a series device in the turn-on half,
-driven from a small inverter of the other gate), which leaves the pre-driver
-that arms the turn-on free to run early; and a sense that trips while the
-outgoing gate is still above threshold.
+the 50 fF of gate wiring off the turn-on half and the sense nets; a
+sense that trips while the outgoing gate is still above threshold; and, for
+the PMOS turn-on, a PHA path that releases the turn-off half before the NMOS
+is off, so that an interlock only has the last step to gate.
