@@ -6,13 +6,13 @@ CONFIG = signoff/libwptdrive.toml
 
 .PHONY: all power test logic flow check steady clean layout extract layout-png misuse rextract datasheet-runs datasheet-model datasheet-plots
 
+# full-code power at typical, extracted array
+all: power
+
 # benches that simulate the drawn array need its extraction
 EXTRACTED = build/extracted/pa_array.spice
 $(EXTRACTED): circuits/pa_cell.spice circuits/pa_array.spice layout/pa_array.tcl layout/extract.tcl wptdrive/fingers.py
 	$(MAKE) extract
-
-# full-code power at typical, extracted array
-all: power
 
 power: $(EXTRACTED)
 	$(SIGNOFF) sim $(CONFIG) power --corner tt
