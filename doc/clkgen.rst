@@ -230,6 +230,58 @@ the thresholds of the small buffers behind them turn their mismatch into
 skew. A sigma of 6.4 ps is about 0.6% of the period in the difference of the
 two high times.
 
+Larger split and buffers
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+More area in the split and its four buffers was tried on copies of the
+project at commit 62b471b (clkgen bench at tt, ss and ff, schematic). Widths
+were scaled at l = 0.15 um, with the finger count raised to keep fingers
+under 5 um.
+
+=====================================  ======  ======  ======
+Scale (split, buffers)                 tt      ss      ff
+=====================================  ======  ======  ======
+1, 1 (as built)                        -1.23   -0.19   0.08
+2, 2                                   -0.17   1.43    1.01
+2, 4                                   4.67    13.70   2.37
+3, 4                                   1.97    6.29    3.90
+3, 4, pass nfet 2.34 um (retrimmed)    -1.72   0.32    1.36
+4, 4                                   3.14    7.04    13.43
+=====================================  ======  ======  ======
+
+All figures are duty_skew_ps in ps. Doubling every device keeps the trim at
+all three corners without touching it. At four times, the ff corner moves by
+13 ps, and the pass gate's two devices do not pull ff back without
+moving ss and tt the other way: 0.1 um more on the pass nfet takes 2.0 ps off
+at tt, 3.2 ps at ss and 1.4 ps at ff, and 1 um more on the pass pfet about
+0.6 ps off at every corner. The split's own scale is what moves ff (four
+times the split and its first buffers with the last buffers as built gave
+10.8 ps at ff), so the CLK pin's 50 ohm against the larger split input is the
+likely cause, which was not checked further.
+
+With both doubled, the clkgen bench's 16 mismatch samples at tt
+(``signoff sim signoff/libwptdrive.toml clkgen --corner tt --samples 16``)
+give duty_skew_ps from -4.5 ps to 9.1 ps (sigma 3.7 ps), against the sigma of
+6.4 ps above. The block takes 17.7 mW in that bench against 17.4 mW, and the
+CLK pin takes 50 fF of charge (as capacitance, each edge behind 50 ohm, phase
+lines loaded with 0.7 pF, a small ngspice deck at tt) instead of 25 fF. In the harmonic bench at tt (16 samples, schematic) the worst sample
+moved from -22.37 dBc to -23.13 dBc and the best from -27.34 dBc to
+-27.05 dBc, with 14 of the 16 over the -26 dBc limit instead of 13. The
+samples now gather around the -24.5 dBc that the circuit gives without
+mismatch (harmonic bench with mismatch off), so the spread is no longer what
+sets the worst sample. The three-times split with four-times buffers, retrimmed,
+gave -23.0 dBc in its worst sample of 14, and the other two samples stopped
+with "timestep too small" at a pad diode node.
+
+The doubled block is not in this commit. It moves pa_clkgen's delay by
+-12 ps at tt, and with it the first bridge edge of the power bench by -11 ps,
+away from the steady start of the bench harness: the tt power run on the
+extracted array then changed by 0.0085 dB in its last period instead of
+0.0023 dB (20.156 dBm, 36.4%), and its 85 C run stopped with "timestep too
+small" at a pad diode node. Adopting it therefore needs the steady start
+taken again at every corner (``make steady`` with new coil currents) and a
+whole CI run, which are the next step.
+
 In the whole circuit
 --------------------
 

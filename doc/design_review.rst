@@ -320,7 +320,12 @@ extracted array unless a row says otherwise.
        split, so enlarging the split alone leaves -26.4 dBc at best.
      - Leaves second_harmonic 0.4 dB from its limit
      - Four times the area in the split and its buffers.
-     - Not run yet.
+     - Tried, not kept ("pa_clkgen: the two-phase clock generator", section
+       Larger split and buffers): twice the area keeps the trim and spreads
+       by a sigma of 3.7 ps instead of 6.4 ps, with -23.13 dBc in the worst
+       sample, which now sits near the -24.5 dBc of the circuit without
+       mismatch; four times moves the ff trim by 13 ps.
+       Adopting the doubled block waits for a new steady start.
    * - 17
      - tt, width for 20.05 dBm: the earlier budget took the gate wiring out,
        but the gate bars and any sense inputs stay.
