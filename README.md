@@ -180,7 +180,8 @@ where they are missing, installs the pip packages and runs `make check`.
 array, and its planted fault) and on signoff/libwptdrive.toml (every
 specification row). `make` alone runs the full-code power bench at typical on
 the extracted array, and draws and extracts the array first when it is missing
-or a circuit or layout source is newer.
+or a circuit or layout source is newer. Like `signoff sim`, it exits non-zero while a
+row of that bench misses, which today is efficiency.
 `make misuse` runs the mode-change benches at typical, outside CI.
 `make flow` runs pa_ctrl through OpenROAD-flow-scripts into build/flow.
 `make datasheet-runs` runs the power sweeps for the datasheet outside CI
