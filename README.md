@@ -66,8 +66,10 @@ sky130_fd_sc_hd__buf_8, which is what the benches drive the pins with.
 ## Results
 
 Every figure below comes from the run of `.ci/run` on a clean clone of
-commit ba02a44, whose circuits, benches and configurations this commit keeps.
-The runs of commits aa95d41 and a44c9e8 gave the same figures to four digits.
+commit ba02a44, whose circuits, benches and configurations this commit keeps
+(the harmonic deck now builds its sum in a loop, with the same result). The
+runs of commits aa95d41, a44c9e8 and 0f81e12 gave the same figures to four
+digits.
 The benches simulate pa_array from the extraction of the drawn array
 (doc/layout.rst, section Extracted view for the benches), with pa_clkgen and
 pa_bias as schematics and the wiring resistance lumped in pa_core. The
@@ -190,23 +192,18 @@ doc/datasheet_runs.csv and draws doc/datasheet_code.png and
 doc/datasheet_supply.png from it (scripts/datasheet_runs.py and
 scripts/datasheet_plots.py, with matplotlib).
 
-The last whole run of `.ci/run`, on a clean clone of commit ba02a44 with an
-empty HOME, took 35 minutes on 8 cores and 176.2 CPU minutes (172.7 user, 3.5
-system), over the ceiling of 150. The same machine ran the same benches
-faster three and two hours earlier: 141.2 CPU minutes for commit aa95d41 and
-157.3 for commit a44c9e8, whose benches differ from ba02a44's only in that
-the switch rows and their planted fault ran on the model bench at tt (about 7
-CPU minutes more, the model bench at tt once for the rows and once for the
-fault). Between the first and the last run the unchanged steps
-bench went from 31 to 45 minutes and the harmonic bench from 19 to 26, so the
-machine itself slowed by about 40 %; the item stands in signoff/pending as
-ci_cpu. In the run of ba02a44 the steps bench (23 codes, each two runs of 6
-periods) took 45 minutes, the harmonic bench (16 samples of two 6-period
-runs) 26, the trim 22, the power bench 15, the agree bench (block runs and a
-16-period power run at three codes) 14, the model bench (block runs at ss
-and ff) 13, the clkgen bench 7, the gate_gap bench 5, the off bench 4, the
-flow 2 and the switch bench a few seconds, each the sum of its runs' spans,
-which are single-threaded. The drawn array's checks (DRC in both decks, LVS,
+The last whole run of `.ci/run`, on a clean clone of commit 0f81e12 with an
+empty HOME, took 28 minutes on 8 cores and 138.3 CPU minutes (135.3 user, 3.0
+system), under the ceiling of 150. Its benches and circuits are those of
+commit ba02a44, whose run took 176.2 CPU minutes on the same machine while it
+ran about 40 % slower than in the runs before and after it. In the run of
+0f81e12 the steps bench (23 codes, each two runs of 6 periods) took 32
+minutes, the harmonic bench (16 samples of two 6-period runs) 22, the trim
+15, the agree bench (block runs and a 16-period power run at three codes) 12,
+the power bench 11, the model bench (block runs at ss and ff) 10, the clkgen
+bench 6, the gate_gap bench 4, the off bench 3, the flow 1 and the switch
+bench a few seconds, each the sum of its runs' spans, which are
+single-threaded. The drawn array's checks (DRC in both decks, LVS,
 extraction, the phase-load rows and the layout fault), the planted faults
 and `make
 extract` take most of the rest. In the run of commit fbbb736 the whole circuit
