@@ -377,7 +377,7 @@ extracted array unless a row says otherwise.
    * - 24
      - tt, every phase edge, with the interlock of finding 14: the incoming
        switch waits for the outgoing gate to pass the NOR or NAND trip, then
-       for the turn-on pre-driver and the turn-on half, 78 ps to 135 ps in
+       for the turn-on pre-driver and the turn-on half, 76 ps to 217 ps in
        all, while the switch node floats. No reviewer had checked this delay.
      - Coil power under 20 dBm at tt, efficiency 2.6 to 10 points lower
      - None yet. Fifteen sizings gave at best 19.93 dBm and 33.6% at tt and

@@ -3,8 +3,8 @@ Turn-on interlock that serialises the switch edges
 
 Seen: with each switch's turn-on gated on the other switch of its leg being
 off, the gate_gap bench on the extracted array found no overlap at any edge it
-measured, but the gap between the outgoing and the incoming gate became 78 ps
-to 135 ps at tt, and coil power and efficiency both fell. No sizing of the new
+measured, but the gap between the outgoing and the incoming gate became 76 ps
+to 217 ps at tt, and coil power and efficiency both fell. No sizing of the new
 gates brought the tt power run back to the cell without the interlock
 (20.14 dBm and 36.2%, .ci/run of commit ba02a44).
 
