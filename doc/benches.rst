@@ -170,9 +170,11 @@ so they hold at the nominal coil alone.
 Pads
 ----
 
-A pad's DC level moves only through the bias, with a time constant of about
-150 ns, so a 16-period run cannot show it settled. The pad rule is therefore
-judged from the AC swing, which settles within a few periods. The power bench
+A pad's DC level moves only through the bias, with a time constant of 210 ns
+at tt (section Steady start), longer at ss, where res_high_po and the slices
+are both at their high end, so a 16-period run cannot show it settled. The
+pad rule is therefore judged from the AC swing, which settles within a few
+periods. The power bench
 takes the peak-to-peak of each pad over the last period, and requires that
 VDD/2 plus and minus half of it stays within a diode drop of each rail. The
 drop is the forward voltage of a kit diode at 1 mA, from a separate kit
@@ -215,7 +217,8 @@ Long runs
 One long power run per corner was made outside CI, at full code from the
 steady start, to see where the pads settle. Each is the power bench's deck as
 signoff writes it for that corner, run by ngspice with the transient
-lengthened to 150 periods (151.5 ns, about one bias time constant):
+lengthened to 150 periods (151.5 ns, about three quarters of the 210 ns
+bias time constant at tt):
 
 ======  ==========  ==========  ===========  ==========  =============
 Corner  Coil power  Efficiency  Pad mean,    Pad range   Pad margin,

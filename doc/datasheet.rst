@@ -62,9 +62,9 @@ EN transition into its line         -              quarter period 2
 pa_ctrl clk                         -              32 MHz         3
 ==================================  =============  =============  ==========
 
-1. The kit's 1.8 V transistor models are valid up to 1.95 V. At 1.98 V the
-   switches see up to 2.01 V from drain to source (section Voltages against
-   ratings).
+1. The kit's 1.8 V transistor models are valid up to 1.95 V. At partial
+   codes the off PMOS of a disabled cell exceeds 1.95 V at every supply, and
+   at 1.98 V every switch does (section Voltages against ratings).
 2. Each EN line is 0.1 pF to 0.25 pF of wire along the array. The benches
    drive it with a sky130_fd_sc_hd__buf_8. The stock flow puts a buf_12 on
    every pa_ctrl port, and its EN transition is 0.44 ns at most at the slow
@@ -78,7 +78,9 @@ Start-up and mode changes
 -------------------------
 
 The slices hold charge that only the bias restores, with a time constant of
-about 150 ns, so the host must follow this sequence:
+210 ns at tt (the bias mode of the steady start), longer at ss, where
+res_high_po and the slices are both at their high end, so the host must
+follow this sequence:
 
 1. Power up with rst_n low, or the code at 0, until CLK runs steadily.
 2. Release rst_n and write the code. pa_ctrl ramps to it one step at a time.
@@ -178,7 +180,7 @@ Kit diode drop at 1 mA, bottom and top      0.722, 0.850 V  0.640, 0.704 V  0.80
 Pad rule margin                             0.410 V         0.428 V         0.413 V         ≥ 0 V
 Pad ESD diode peak (junction displacement)  9.1 mA          7.1 mA          10.7 mA
 Slice voltage, all cells enabled            0.42 V          0.35 V          0.46 V          5.0 V
-Switch VDS, from the pins                   1.80 V          1.60 V          2.01 V          1.95 V
+Switch VDS, cell 0 at full code             1.80 V          1.60 V          2.01 V          1.95 V
 ==========================================  ==============  ==============  ==============  ==========
 
 At ff and 85 °C the pad rule margin is 0.264 V, the least of the locked
@@ -200,9 +202,11 @@ drain junction by up to 0.5 V. No bench judges this yet.
 
 The kit's 1.8 V transistor models are valid up to 1.95 V across any two
 terminals (SKY130 PDK documentation, Device Details, 1.8V NMOS FET). At ff
-the switches see 2.01 V from drain to source at full code and 2.02 V at
-code 16, so at the top of the supply range the macro runs 0.07 V outside the
-models' validity. At 1.98 V the supply itself is 30 mV above it.
+the switches of cell 0 see 2.01 V from drain to source at full code and
+2.02 V at code 16, so the enabled cells exceed the range by 0.07 V at ff. The
+off PMOS of a disabled cell sees VDD plus the undershoot of its switch node
+(the -0.51 V above), so at the higher partial codes it exceeds 1.95 V at tt
+too. At 1.98 V the supply itself is 30 mV above it.
 
 Load range
 ----------

@@ -228,7 +228,7 @@ review of the plan's revisions after it. Figures are from the schematic.
        where they are missing, and pins the pip packages.
      - .ci/run on a clean clone.
    * - 10
-     - The pad DC level moves only through the bias (about 150 ns), so a
+     - The pad DC level moves only through the bias (210 ns at tt), so a
        16-period run never shows it settled, and a mean-current rule can
        never exceed (VDD/2)/3 kohm.
      - The pad rule passes a pad past the rail
@@ -279,7 +279,7 @@ Review of the drawn array
 
 Findings 14 to 19 come from a review of the plan's revisions after the drawn
 array, findings 20 to 23 from a review of gate-charge sharing, and findings
-24 to 33 from runs of the drawn array that followed them. Figures are from the
+24 to 34 from runs of the drawn array that followed them. Figures are from the
 extracted array unless a row says otherwise.
 
 .. list-table::
@@ -443,6 +443,13 @@ extracted array unless a row says otherwise.
      - Sets a floor under the second harmonic
      - None yet.
      - The extended timing chain table (finding 15).
+   * - 34
+     - Documents: 1.95 V exceeded only by cell 0 at ff; bias time constant
+       150 ns.
+     - Misleads a user
+     - A disabled cell's off PMOS exceeds it at tt too; 210 ns at tt, longer
+       at ss.
+     - No bench; text only.
 
 Found while building
 --------------------

@@ -127,7 +127,9 @@ Further figures from the same power runs at full code
 
 The switch-node edges are the first whole rise and fall in the last two periods. The kit's
 MIM model is valid up to 5.0 V across a slice, and its 1.8 V transistor
-models up to 1.95 V, which the worst VDS at ff exceeds by 0.06 V. The slice
+models up to 1.95 V, which cell 0 exceeds by 0.06 V at ff and full code; at
+partial codes the off PMOS of a disabled cell sees VDD plus the undershoot of
+its switch node, and exceeds 1.95 V at tt as well. The slice
 voltage above is at full code, where no cell is disabled. A disabled slice
 carries the output's DC level plus the pad swing, and reaches 2.30 V at ff,
 1.98 V, -40 °C and code 30 (datasheet sweeps, doc/datasheet.rst, section
@@ -136,7 +138,9 @@ Voltages against ratings).
 ## Start-up and mode changes
 
 The host must follow this sequence, because the slices hold charge that only
-the bias restores, with a time constant of about 150 ns:
+the bias restores, with a time constant of 210 ns at tt (the bias mode of the
+steady start, doc/benches.rst, section Steady start), longer at ss, where
+res_high_po and the slices are both at their high end:
 
 1. Power up with rst_n asserted (or the code at 0), and keep it so until CLK
    runs steadily. A cell enabled before CLK starts steps its pad 1.0 V past
