@@ -196,11 +196,14 @@ doc/datasheet_runs.csv and draws doc/datasheet_code.png and
 doc/datasheet_supply.png from it (scripts/datasheet_runs.py and
 scripts/datasheet_plots.py, with matplotlib).
 
-The last whole run of `.ci/run`, on a clean clone of commit 0f81e12 with an
-empty HOME, took 28 minutes on 8 cores and 138.3 CPU minutes (135.3 user, 3.0
-system), under the ceiling of 150. Its benches and circuits are those of
-commit ba02a44, whose run took 176.2 CPU minutes on the same machine while it
-ran about 40 % slower than in the runs before and after it. In the run of
+The last whole run of `.ci/run`, on a clean clone of commit d42876e with an
+empty HOME, took 34 minutes on 8 cores and 160.0 CPU minutes (156.5 user, 3.5
+system), over the ceiling of 150 (row ci_cpu in signoff/pending). Its benches
+and circuits are those of commit 0f81e12 (d42876e changes a comment in
+pa_bias and the documents), and every figure in its report matches the rows
+above. The run of 0f81e12 took 28 minutes and 138.3 CPU minutes, and the run
+of ba02a44, with the same benches and circuits again, 176.2, so the machine's
+speed on the day decides whether the run stays under 150. In the run of
 0f81e12 the steps bench (23 codes, each two runs of 6 periods) took 32
 minutes, the harmonic bench (16 samples of two 6-period runs) 22, the trim
 15, the agree bench (block runs and a 16-period power run at three codes) 12,
