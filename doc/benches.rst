@@ -174,8 +174,8 @@ A pad's DC level moves only through the bias, with a time constant of 210 ns
 at tt (section Steady start), longer at ss, where res_high_po and the slices
 are both at their high end, so a 16-period run cannot show it settled. The
 pad rule is therefore judged from the AC swing, which settles within a few
-periods. The power bench
-takes the peak-to-peak of each pad over the last period, and requires that
+periods. The power bench takes the peak-to-peak of each pad over the last
+period, and requires that
 VDD/2 plus and minus half of it stays within a diode drop of each rail. The
 drop is the forward voltage of a kit diode at 1 mA, from a separate kit
 pw2nd and pd2nw diode in the same deck, so it follows the corner's

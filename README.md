@@ -202,8 +202,9 @@ system), over the ceiling of 150 (row ci_cpu in signoff/pending). Its benches
 and circuits are those of commit 0f81e12 (d42876e changes a comment in
 pa_bias and the documents), and every figure in its report matches the rows
 above. The run of 0f81e12 took 28 minutes and 138.3 CPU minutes, and the run
-of ba02a44, with the same benches and circuits again, 176.2, so the machine's
-speed on the day decides whether the run stays under 150. In the run of
+of ba02a44, whose benches and circuits differ only in the harmonic deck's loop
+(the same sum), 176.2, so the machine's speed on the day decides whether the
+run stays under 150. In the run of
 0f81e12 the steps bench (23 codes, each two runs of 6 periods) took 32
 minutes, the harmonic bench (16 samples of two 6-period runs) 22, the trim
 15, the agree bench (block runs and a 16-period power run at three codes) 12,
