@@ -196,16 +196,18 @@ doc/datasheet_runs.csv and draws doc/datasheet_code.png and
 doc/datasheet_supply.png from it (scripts/datasheet_runs.py and
 scripts/datasheet_plots.py, with matplotlib).
 
-The last whole run of `.ci/run`, on a clean clone of commit d42876e with an
-empty HOME, took 34 minutes on 8 cores and 160.0 CPU minutes (156.5 user, 3.5
-system), over the ceiling of 150 (row ci_cpu in signoff/pending). Its benches
-and circuits are those of commit 0f81e12 (d42876e changes a comment in
-pa_bias and the documents), and every figure in its report matches the rows
-above. The run of 0f81e12 took 28 minutes and 138.3 CPU minutes, and the run
-of ba02a44, whose benches and circuits differ only in the harmonic deck's loop
-(the same sum), 176.2, so the machine's speed on the day decides whether the
-run stays under 150. In the run of
-0f81e12 the steps bench (23 codes, each two runs of 6 periods) took 32
+The last whole run of `.ci/run`, on a clean clone of commit 6766371 beside the
+project with an empty HOME, took 31 minutes on 8 cores and 150.5 CPU minutes
+(147.3 user, 3.2 system), just over the ceiling of 150 (row ci_cpu in
+signoff/pending). A run of commit d42876e earlier the same evening, in a
+clone away from the project, took 160.0. Their benches and circuits are those
+of commit 0f81e12 (the commits after it change a comment in pa_bias and the
+documents), and every figure in their reports matches the rows above to the
+digits they give; the two reports differ from each other only below those
+digits. The run of 0f81e12 took 28 minutes and 138.3 CPU minutes, and the run
+of ba02a44, whose benches and circuits differ only in the harmonic deck's
+loop (the same sum), 176.2, so the machine's speed on the day decides whether
+the run stays under 150. In the run of 0f81e12 the steps bench (23 codes, each two runs of 6 periods) took 32
 minutes, the harmonic bench (16 samples of two 6-period runs) 22, the trim
 15, the agree bench (block runs and a 16-period power run at three codes) 12,
 the power bench 11, the model bench (block runs at ss and ff) 10, the clkgen
